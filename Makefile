@@ -1,0 +1,42 @@
+# Helvane IF VGA: build, tests and sign-off
+CONFIG  := signoff/vga.toml
+RTL     := rtl/helvane_seq.sv rtl/helvane_seq_cosim.sv
+VVP     := build/rtl/helvane_seq_cosim.vvp
+PYTHON  ?= python3
+
+.PHONY: all build test whole signoff crossings flow tone-levels plots clean
+
+all: build test
+
+build: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole circuit at typical: the main job
+whole: build
+	signoff sim $(CONFIG) whole --corner tt
+
+signoff: build
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+# Crossings outside CI: each short bench once at the corners that the ranges allow
+crossings: build
+	$(PYTHON) scripts/crossings.py
+
+flow:
+	bash flow/run_flow.sh
+
+# Tone levels of the test steps, from the whole circuit at typical
+tone-levels: build
+	$(PYTHON) scripts/tone_levels.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The architecture was read, before any design work, by reviewers who had no part in it and who worked concrete cases through it by hand. Each finding below was shown with a failing case and is fixed in the architecture. A second reading of the plan found three more cases in the test mode (rows 10 to 12). No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The replica carries the string current (about 1.4 uA) into its half-cell output, so the half-cell diode carries 1.6 uA instead of 3 uA. The replica's V_ocm sits about 45 mV high and every step lands about 50 dB low.
+     - high
+     - A matched mirror takes the string current back out of the half-cell output node.
+     - ``whole`` prints the replica's V_ocm minus the mean V_ocm of C2 to C5 at every corner (budget 0.3 mV).
+   * - 2
+     - With a 60% PMOS source share a 1.7% tail error becomes 4.4% of the diode current and moves V_ocm by 3.5 mV. The step gains then spread by about 5 dB against a 3 dB window, so a 1 sigma die fails at typical.
+     - high
+     - PMOS source share at most 30%, mirrors of at least 50 um2 with 0.25 V overdrive, diodes of at least 20 um2, and the replica half-cell built from the cells' unit devices.
+     - ``whole`` under mismatch prints each step's gain (``test_word_agrees_mismatch``), and ``db_linear_range_mismatch``.
+   * - 3
+     - At the window edges each output peaks at 28 to 57 mV, so the follower detector is in its square-law region (5.5 mV of response, 1.2 mV per dB). Fixed thresholds and a 2 mV offset move the edges by 2 dB, and a mismatch sample passes a step 1.5 dB outside the window.
+     - high
+     - An identical reference detector fed with a DC difference from the string makes the thresholds. Both detectors and the comparator are offset-stored during reset.
+     - ``test_word_agrees`` at every corner and under mismatch, and the ``judge`` bench at 1.5 dB either side of each edge.
+   * - 4
+     - The tester drops test_en and stops the clock while a clocked enable is 1. The bridges stay on the DAC and the test path keeps drawing current. At power-up without reset the enable is unknown and both mux gates are half on.
+     - high
+     - The analog enable is test_en AND the sequencer's active state, in a kit AND cell, and the sequencer is held in reset while test_en is low.
+     - ``enable_drop`` runs the whole circuit, stops the clock and drops test_en mid-step, and prints the bridge error and the test path current. The sequencer bench has the same sequence.
+   * - 5
+     - V_ocm follows vdd while vctrl is referred to vss, so at a fixed vctrl the gain moves about 1.3 dB for each mV of vdd.
+     - high
+     - None in this version, because the specification defines vctrl against vss. The sensitivity is measured and stated in the datasheet. A control input referred to the replica is the first mode to add.
+     - ``law`` prints ``supply_sens_db_per_mv`` at the top of the range.
+   * - 6
+     - C6's DC offset (about 8.7 mV sigma) reaches the square-law detector and acts like an extra tone. At ss_cold a 2 sigma sample moves the lower threshold by 1.8 dB.
+     - medium
+     - The signal detector's inputs are AC-coupled from outp and outn and biased from the string's base tap.
+     - ``judge`` adds a 17 mV differential offset at C6's output.
+   * - 7
+     - A minimum reset switch leaks about 3 nA at ff and 85 C against a 50 nA detector bias and moves the hold node by 2.5 mV (about 2 dB).
+     - medium
+     - T-switch resets with the middle node driven to the hold level, and both detectors identical.
+     - ``judge`` and ``test_word_agrees`` at ss_hot and ff_hot.
+   * - 8
+     - With 4 dB in each controlled cell and 14 dB in C6, the last bridge sees 50 mVpp at 250 mVpp out, and OP1dB comes to 200 to 225 mVpp.
+     - high
+     - C6 takes 20 dB and C2 to C5 2.5 dB each at the top, so the last bridge sees at most 25 mVpp. C6 alone must reach 350 mVpp at ss_cold.
+     - ``output_compression`` at every corner. ``compression`` also prints C6's own compression point.
+   * - 9
+     - The noise budget left out the interstage rhigh and added single-ended terms. The C1 to C2 pair adds 2.4 nV/rtHz at the input, and ff_hot reaches about 12 nV/rtHz.
+     - medium
+     - Differential budget terms, 5 pF and 4 MOhm from C1 to C2, 8 pF and 8 MOhm at the input, and 40 uA in C2's tail.
+     - ``input_noise`` at every corner.
+   * - 10
+     - Reset holds the signal detector's gates behind their coupling capacitors while the tone runs. Released at a tone peak p, the gates carry p(cos wt - 1), the square-law reading is 4.8 dB high, and a good 160 mVpp step fails. Every step repeats the same phase, so a one-phase bench can pass.
+     - high
+     - The coupling capacitors are biased permanently through rhigh, and the reset T-switch sits between that node and the follower gate.
+     - ``judge`` runs each level at four tone phases.
+   * - 11
+     - In a 24 us step the reference detector gets at most 4 us (1.25 time constants) to move from the lower to the upper threshold, so the upper edge is judged 0.8 to 1 dB low.
+     - high
+     - The step is 40 us. The upper threshold is selected right after the lower strobe and gets 15.75 us before its own strobe.
+     - ``judge`` with the sequencer's timing, and ``test_word_agrees``.
+   * - 12
+     - Every step's tone gives 160 mVpp at typical, 3 dB from both edges, so a lower threshold set 2.5 dB too high passes every row while a die at 140 mVpp would be failed.
+     - medium
+     - The ``judge`` bench has a gating row of the project: no wrong decision at 1.5 dB either side of each edge, at every corner and in a short mismatch run.
+     - ``judge_decisions`` and ``judge_decisions_mismatch``.
