@@ -1,0 +1,53 @@
+Helvane whole circuit: test_en dropped mid-step with the clock stopped
+.include cells/vga_core.spice
+.include cells/test_path.spice
+.include cells/helvane_vga.spice
+
+* The clock stops after edge 274 (clock 100 of step 1, upper threshold
+* selected), and test_en falls 1 us later.
+.param tclk=250n vctrl_idle=0.9
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+
+* Quiet input, 2 x 500 Ohm
+Vcm cm 0 0.6
+Rsp cm inp 500
+Rsn cm inn 500
+
+Vclk clk_src 0 PULSE(0 {vdd} 0.5u 1n 1n {tclk/2-1n} {tclk} 274)
+Vrst rst_src 0 PWL(0 0 1u 0 1.001u {vdd})
+Vten ten_src 0 PWL(0 0 1.5u 0 1.501u {vdd} 70u {vdd} 70.001u 0)
+Vstart start_src 0 PWL(0 0 3.1u 0 3.101u {vdd} 4.1u {vdd} 4.101u 0)
+Rclk clk_src clk 50
+Rrst rst_src rst_n 50
+Rten ten_src test_en 50
+Rstart start_src start 50
+Vctrl vctrl 0 {vctrl_idle}
+
+Xdut inp inn outp outn vctrl iref clk rst_n test_en start
++ word7 word6 word5 word4 word3 word2 word1 word0 done vdd 0 helvane_vga
+Clp outp 0 100f
+Cln outn 0 100f
+
+.save v(xdut.vbridge) v(vctrl) i(Vdd)
+
+.control
+tran 10n 76u 0 100n
+let idd = -i(Vdd)
+let bridge_error = v(xdut.vbridge) - v(vctrl)
+meas tran idle_before avg idd from=2.5u to=3.0u
+meas tran during avg idd from=60u to=65u
+meas tran after avg idd from=73u to=76u
+meas tran bridge_during avg bridge_error from=60u to=65u
+meas tran bridge_after avg bridge_error from=73u to=76u
+let test_active_ua = (during - idle_before)*1e6
+let test_current_ua = abs(after - idle_before)*1e6
+let bridge_during_mv = bridge_during*1e3
+let bridge_error_mv = abs(bridge_after)*1e3
+echo "test_active_current_ua = $&test_active_ua"
+echo "test_current_ua = $&test_current_ua"
+echo "bridge_during_mv = $&bridge_during_mv"
+echo "bridge_error_mv = $&bridge_error_mv"
+.endc
+.end

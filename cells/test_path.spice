@@ -1,0 +1,24 @@
+* test_path: string DAC, mux, detectors and comparator
+.subckt test_path outp outn vctrl vbridge istr vg0 itest tap7 tap6 tap5 tap4 tap3 tap2
++ tap1 tap0 thsel rst strobe ten tenb cmp vdd vss
+
+Xstring istr vg0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 thl_p base vdd vss test_string unit_len=5.22u  ; 2.4 mV steps at the 1.7 uA string current
+
+Xmux vctrl vbridge vg0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ten tenb vdd vss test_mux
+
+* the string ends double as threshold taps
+Xpeak outp outn base thl_p dac7 istr vg0 itest rst thsel ten tenb
++ hold_sig hold_ref nbias vdd vss test_peak
+
+Xcomparator hold_sig hold_ref nbias rst strobe ten cmp vdd vss test_comparator
+
+* wire loads
+Cw1 base vss 15f  ; wire load estimate
+Cw2 hold_sig vss 8f  ; wire load estimate
+Cw3 hold_ref vss 8f  ; wire load estimate
+Cw4 nbias vss 10f  ; wire load estimate
+Cw5 vbridge vss 20f  ; wire load estimate
+Cw6 rst vss 10f  ; wire load estimate
+Cw7 strobe vss 8f  ; wire load estimate
+.ends test_path

@@ -1,0 +1,97 @@
+* test_peak: signal and reference follower detectors with their bias
+.subckt test_peak outp outn base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
++ hold_sig hold_ref nbias vdd vss
+
+* bias from itest
+XMP0 itest itest vdd vdd sg13_lv_pmos w=10u l=2u ng=10  ; 10 units of 1 uA, long l for mirror match
+XMP1 nbias itest vdd vdd sg13_lv_pmos w=2u l=2u ng=2  ; 2 uA
+XMP2 ndet itest vdd vdd sg13_lv_pmos w=1u l=2u  ; 1 uA
+XMN0 nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=2  ; 1 uA per w=1u l=2u unit, shared with the comparator
+XMN1 ndet ndet vss vss sg13_lv_nmos w=9u l=4u ng=9  ; 9:1 to the detector sinks
+
+* power down
+XMP3 itest ten vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; clamps only, minimum size
+XMN2 nbias tenb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMN3 ndet tenb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* input buffers
+* The followers load outp and outn with 4.4 fF each, so the coupling caps can
+* be large. Their gain (0.86) and the coupling loss set the signal path gain to
+* 0.84 at tt, which the string's threshold taps assume.
+XMB1 vdd outp bufp vss sg13_lv_nmos w=4u l=0.5u ng=2  ; near weak inversion at 2 uA, gain 0.86
+XMB2 vdd outn bufn vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMB3 bufp nbias vss vss sg13_lv_nmos w=2u l=2u ng=2  ; 2 uA, slews 1.2 V/us into 1.6 pF
+XMB4 bufn nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
+
+* coupling to the signal detector
+* The rhigh bias stays connected, so the tone's charge left on the caps when rst
+* falls decays with R*C (3.3 us) and the reading does not depend on the tone
+* phase. The clamp resets any common-mode step, such as the buffers' turn-on.
+XCC1 bufp sigp cap_cmim w=33u l=33u  ; 1.6 pF, 2.5% loss to the node's 40 fF
+XCC2 bufn sign cap_cmim w=33u l=33u
+XRB1 sigp base vss rhigh w=0.5u l=615u  ; 2 MOhm, 48 kHz highpass, 30 fF of its own
+XRB2 sign base vss rhigh w=0.5u l=615u
+
+* signal clamp, on during rst
+XMS1 sigp rst base vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
+XMS2 sigp rstb base vdd sg13_lv_pmos w=2u l=0.13u  ; the PMOS conducts near vdd
+XMS3 sign rst base vss sg13_lv_nmos w=0.5u l=0.13u
+XMS4 sign rstb base vdd sg13_lv_pmos w=2u l=0.13u
+
+* signal detector
+* The hold node has no reset switch. Its own sink brings it to the zero-input
+* level within rst (0.24 us time constant), which leaves no switch to leak.
+XMD1 vdd sigp hold_sig vss sg13_lv_nmos w=2u l=1u  ; weak inversion at 71 nA, 2 um2 (offset is stored)
+XMD2 vdd sign hold_sig vss sg13_lv_nmos w=2u l=1u
+XMD3 hold_sig ndet vss vss sg13_lv_nmos w=1u l=4u  ; 142 nA, the 9:1 ratio plus drain bias
+XCH1 hold_sig vss cap_cmim w=26u l=26u  ; 1.0 pF, 0.24 us with 142 nA, 1.7 mVpp ripple at 95 mVpp
+
+* reference detector gates
+XMG1 refp rst base vss sg13_lv_nmos w=0.5u l=0.13u
+XMG2 refp rstb base vdd sg13_lv_pmos w=1u l=0.13u  ; taps are low impedance, minimum is enough
+XMG3 refp lower thl_p vss sg13_lv_nmos w=0.5u l=0.13u
+XMG4 refp lowerb thl_p vdd sg13_lv_pmos w=1u l=0.13u
+XMG5 refp upper thu_p vss sg13_lv_nmos w=0.5u l=0.13u
+XMG6 refp upperb thu_p vdd sg13_lv_pmos w=1u l=0.13u
+XMG7 refn rst base vss sg13_lv_nmos w=0.5u l=0.13u
+XMG8 refn rstb base vdd sg13_lv_pmos w=1u l=0.13u
+XMG9 refn lower thl_n vss sg13_lv_nmos w=0.5u l=0.13u
+XMG10 refn lowerb thl_n vdd sg13_lv_pmos w=1u l=0.13u
+XMG11 refn upper thu_n vss sg13_lv_nmos w=0.5u l=0.13u
+XMG12 refn upperb thu_n vdd sg13_lv_pmos w=1u l=0.13u
+
+* reference detector
+XMD4 vdd refp hold_ref vss sg13_lv_nmos w=2u l=1u
+XMD5 vdd refn hold_ref vss sg13_lv_nmos w=2u l=1u
+XMD6 hold_ref ndet vss vss sg13_lv_nmos w=1u l=4u
+XCH2 hold_ref vss cap_cmim w=26u l=26u
+
+* switch decode, lower = nor(rst, thsel), upper = nor(rst, not thsel)
+XML1 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum logic
+XML2 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u
+XML3 thselb thsel vss vss sg13_lv_nmos w=0.5u l=0.13u
+XML4 thselb thsel vdd vdd sg13_lv_pmos w=1u l=0.13u
+XML5 lower rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+XML6 lower thsel vss vss sg13_lv_nmos w=0.5u l=0.13u
+XML7 lower rst nl vdd sg13_lv_pmos w=2u l=0.13u
+XML8 nl thsel vdd vdd sg13_lv_pmos w=2u l=0.13u
+XML9 upper rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+XML10 upper thselb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XML11 upper rst nu vdd sg13_lv_pmos w=2u l=0.13u
+XML12 nu thselb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XML13 lowerb lower vss vss sg13_lv_nmos w=0.5u l=0.13u
+XML14 lowerb lower vdd vdd sg13_lv_pmos w=1u l=0.13u
+XML15 upperb upper vss vss sg13_lv_nmos w=0.5u l=0.13u
+XML16 upperb upper vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* wire loads
+Cw1 sigp vss 4f  ; wire load estimate
+Cw2 sign vss 4f  ; wire load estimate
+Cw3 bufp vss 4f  ; wire load estimate
+Cw4 bufn vss 4f  ; wire load estimate
+Cw5 hold_sig vss 5f  ; wire load estimate
+Cw6 hold_ref vss 5f  ; wire load estimate
+Cw7 refp vss 3f  ; wire load estimate
+Cw8 refn vss 3f  ; wire load estimate
+Cw9 nbias vss 10f  ; wire load estimate
+.ends test_peak

@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each failure met while building the first cut is kept here with its cause and its fix. Figures are from the schematic, at the bench and corner named.
+
+Gain core
+---------
+
+Replica half-cell missing its sink
+   The replica's V_ocm came out 25 mV high at tt, because the matched sink was joined to the wrong node and the string current flowed into the half-cell diode. The sink now connects to the half-cell output (rep_ocm).
+
+rhigh 9.5% high
+   The kit narrows rhigh by 0.04 um in the subcircuit and by another 0.04 um in the model (xw), so lengths computed from the drawn width gave 9.5% too much resistance. The lengths were recomputed from a DC check and are within 0.03% of nominal.
+
+Gain at the top 38 dB
+   The first cut gave 38 dB at the top at tt, because the pair's output conductance at L = 0.5 um is about gm/26 and L = 1 um barely helps. C1 and C6 got larger load resistors, and C6's PMOS source moved to its own short-L bias line (vbp_out).
+
+String current lost under the string
+   The replica error was -0.5 mV at tt, because the 10u/4u istr PMOS had too little drain voltage under the string and delivered less current. A 50u/10u pair near weak inversion fixed it at tt. At ss_cold the PMOS still has only 0.125 V against a 0.109 V saturation voltage, so the string must not grow.
+
+Later stages adding noise at the top
+   The input-referred noise was 8.3 nV/rtHz at the top at tt. At the top C2 to C5 give only about 1.3 times each, so their own noise and the 1 MOhm rhigh added about 5 nV/rtHz. C1's load went from 10 to 16 kOhm, which raised C1 to 19.5 dB and brought the noise to 7.6 nV/rtHz.
+
+Operating points in the sweeps
+   Every operating point of the vctrl sweeps falls back to gmin stepping, and .nodeset helps only with exact values. The law bench takes 40 to 70 s for this reason.
+
+Test path
+---------
+
+Comparator hold latch metastable at start-up
+   The judge bench at tt drew about 69 uA in the test path before the first strobe. The operating point had left the SR hold latch balanced between its states. We now force qbar high while ten is low, so the latch starts in a known state.
+
+Strobe ripple from floating storage capacitors
+   The comparator's decision moved by about 0.4 mV with the tone phase, because its offset-storage capacitors floated and did not filter the detectors' 2 MHz ripple. Differential capacitors on the first two stage outputs now put poles near 0.3 us, and the phase dependence is about 0.1 mV.
+
+Hysteresis from the hold latch
+   At ff_hot the case with a C6 offset gave a wrong bit. The hold latch loaded the two StrongARM outputs unequally, depending on its last state. Two equal inverters now sit between the StrongARM outputs and the hold latch.
+
+Latch offset under mismatch
+   Minimum-size cross-coupled devices and low stage gain gave residual offsets up to 0.58 mV over the mismatch samples at tt, above the 0.2 mV budget. Larger latch devices and 200 kOhm rppd stage loads bring the worst sample to 0.12 mV.
+
+Mux leakage from long off switches
+   The first mux used long-L NMOS off switches and leaked 2 nA at tt and 11 nA per switch at ff_hot, because the kit's long-channel NMOS has a lower threshold (reverse short-channel effect). The taps now use PMOS-only switches gated by NAND(tap, ten), and the vctrl path is a T-switch. The vctrl pin still leaks 1.18 nA at ff_hot and 1.32 V, 0.18 nA above the 1 nA target of the architecture.
+
+Slow hold nodes after the test path powers down
+   The idle current was still falling 5 us after ten dropped, because the follower hold nodes discharge slowly. The judge bench now waits 25 us before it averages the idle current over 5 us.
+
+AC coupling of the signal detector within 15 fF
+   The kit's rhigh adds about 4.8 fF per 100 um at 0.5 um width, so a coupling network with a time constant near 1 us cannot also load outp and outn with less than 15 fF. An NMOS follower on each side now isolates outp and outn (4.4 fF load, gain 0.84) and drives 1.6 pF and 2 MOhm to the base tap. The threshold taps are scaled by the same 0.84, so they are +/- 16.8 mV and +/- 33.6 mV about the base tap.
+
+Sequencer and co-simulation
+---------------------------
+
+Double clocking through the adc_bridge
+   With in_low and in_high at 0.3 and 0.7 of vdd, a clock edge passed through an undefined band and reached Icarus as 0, X, 1, which it counts as two rising edges. Steps lasted 80 clocks and no strobe appeared. Both thresholds are now at vdd/2.
+
+Supply read inside .control
+   The first sequencer deck used {vdd} in its control section, where it is no vector, so it printed no figures and a passing enable check. The deck now reads v(vdd), and a figure passes only when each of its checks succeeded.
+
+Slow co-simulation runs
+   The sequencer deck took 12 minutes because a 1 ns step limit held the simulator at the clock's edge rate everywhere. With a 100 ns limit and the default integration it takes about 4 minutes with the same results.
