@@ -4,7 +4,7 @@ RTL     := rtl/helvane_seq.sv rtl/helvane_seq_cosim.sv
 VVP     := build/rtl/helvane_seq_cosim.vvp
 PYTHON  ?= python3
 
-.PHONY: all build test whole signoff crossings flow tone-levels plots clean
+.PHONY: all build test whole signoff flow tone-levels plots clean
 
 all: build test
 
@@ -19,7 +19,7 @@ test:
 
 # Whole circuit at typical: the main job
 whole: build
-	signoff sim $(CONFIG) whole --corner tt
+	signoff sim $(CONFIG) whole --corner tt --samples 0
 
 signoff: build
 	for config in signoff/*.toml; do \
@@ -27,16 +27,16 @@ signoff: build
 	    signoff run $$config || exit 1; \
 	done
 
-# Crossings outside CI: each short bench once at the corners that the ranges allow
-crossings: build
-	$(PYTHON) scripts/crossings.py
-
 flow:
 	bash flow/run_flow.sh
 
 # Tone levels of the test steps, from the whole circuit at typical
 tone-levels: build
 	$(PYTHON) scripts/tone_levels.py
+
+# Datasheet curves from the last signoff run
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

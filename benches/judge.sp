@@ -4,7 +4,7 @@ Helvane test path judge: 17 sequencer steps against the window edges
 * bench settings
 * Stand-ins for the core: istr, itest and vg0 are ideal, and the tone reaches
 * outp and outn through C6's output impedance.
-.param istr_ua=2.0 vg0_v=0.95 rout=10k vocm_out=0.65 offset_v=17m
+.param istr_ua=1.7 vg0_v=0.987 rout=20k vocm_out=0.86 offset_v=17m
 .param tone_hz=1e6 clock=250n step=40u t0=1u
 .param case_count=17 t_end={t0 + case_count*step + 30u}
 

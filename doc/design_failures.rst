@@ -59,3 +59,21 @@ Supply read inside .control
 
 Slow co-simulation runs
    The sequencer deck took 12 minutes because a 1 ns step limit held the simulator at the clock's edge rate everywhere. With a 100 ns limit and the default integration it takes about 4 minutes with the same results.
+
+Model
+-----
+
+Pure exponential bridge law
+   With n taken from weak inversion the model missed the transistors by 22 dB, and with n fitted over the whole sweep by 8.7 dB (ff_hot). The bridge reaches moderate inversion inside the range, up to about 7 times its reference current, and a 1.5% error in g_b costs about 0.5 dB over four cells. The model now uses the charge-based law 2q + ln q = x, with I_spec fitted from the block sweep, which reduces to the exponential in weak inversion and fits each cell within 0.02 dB.
+
+Interstage rhigh across the cell output
+   A constant error of 0.36 dB remained, found by comparing the cascade stage by stage. The next pair's 1 MOhm rhigh sits almost directly across the previous cell's output through the 2 pF capacitor, about 1 uS against 74 uS. The pair's input admittance is now a load on the cell before it, and the error fell from 0.24 to 0.04 dB at tt.
+
+Miller capacitance of the controlled cells
+   The input capacitance of a controlled cell falls from 64 to 40 fF over the sweep, which moves each coupling loss by about 0.08 dB. C_gs and C_gd are fitted from the cell's gain, and the Miller term follows the gain at each vctrl.
+
+Test steps
+----------
+
+DAC steps smaller than planned
+   The first whole-circuit run at tt gave gain steps of 1.35 to 1.8 dB for the 2.4 mV taps, not 2.5 dB, because near the top of the range the law is still leaving its knee. With tones set for 2.5 dB steps the output rose to 350 mVpp by step 7, and five steps failed. The tones are now set from the whole circuit itself (scripts/tone_levels.py), so every step is at 160 mVpp at tt. The steps still span about 11 dB instead of 17.5 dB.

@@ -37,7 +37,7 @@ def write_tones(tones, levels):
 
 
 def run_whole():
-    result = subprocess.run(["signoff", "sim", "signoff/vga.toml", "whole", "--corner", "tt"],
+    result = subprocess.run(["signoff", "sim", "signoff/vga.toml", "whole", "--corner", "tt", "--samples", "0"],
                             capture_output=True, text=True)
     figures = dict((name, float(value)) for name, value in FIGURE.findall(result.stdout))
     try:

@@ -1,0 +1,97 @@
+* Model bench cascade, gain against vctrl at 1 MHz swept as in the law bench
+.include cells/vga_core.spice
+
+* supply
+Vsup vdd 0 {vdd}
+Vgnd vss 0 0
+
+* reference current and control
+Iref vdd iref 10u
+Rref vdd iref 100meg
+Vctl ctl 0 0.9
+Rctl ctl vbridge 1k
+
+* test mode idle, string stand-in
+Vten ten 0 0
+Rtenb vdd tenb 100
+Rstr istr vg0 38k
+Rtst vdd itest 1meg
+
+* source, 2 x 500 Ohm
+Vsp sp 0 dc {vdd/2} ac 0.5
+Vsn sn 0 dc {vdd/2} ac -0.5
+Rsp sp inp 500
+Rsn sn inn 500
+
+XCORE inp inn outp outn vbridge iref ten tenb istr vg0 itest vdd vss vga_core
+Clp outp vss 100f
+Cln outn vss 100f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+save vdd outp outn
+
+setplot const
+let supply = 0
+let step = 0.02
+op
+let const.supply = v(vdd)
+destroy $curplot
+setplot const
+
+* coarse sweep
+let count = floor((supply - 0.5)/step) + 1
+let coarse_v = 0.5 + step*vector(count)
+let coarse_g = vector(count)
+let k = 0
+while k < count
+  alter Vctl dc = coarse_v[k]
+  ac lin 1 1meg 1meg
+  let const.coarse_g[const.k] = vdb(outp,outn)
+  destroy $curplot
+  setplot const
+  let k = k + 1
+end
+
+* the fall, from 6 dB below the peak to 110 dB below it or to vdd
+let peak = vecmax(coarse_g)
+let first = 0
+let last = count - 1
+let k = 0
+while k < count
+  if coarse_g[k] >= peak - 6
+    let first = k
+  end
+  let k = k + 1
+end
+let k = count - 1
+while k > first
+  if coarse_g[k] <= peak - 110
+    let last = k
+  end
+  let k = k - 1
+end
+
+* fine sweep in 1 mV
+let fine_count = floor((coarse_v[last] - coarse_v[first])/0.001) + 1
+let fine_v = coarse_v[first] + 0.001*vector(fine_count)
+let fine_g = vector(fine_count)
+let k = 0
+while k < fine_count
+  alter Vctl dc = fine_v[k]
+  ac lin 1 1meg 1meg
+  let const.fine_g[const.k] = vdb(outp,outn)
+  destroy $curplot
+  setplot const
+  let k = k + 1
+end
+
+setplot new
+let vctrl = const.fine_v
+let gain_db = const.fine_g
+setscale vctrl
+wrdata cascade_gain.txt gain_db
+.endc
+.end

@@ -1,0 +1,165 @@
+"""Post scripts of the law, compression and judge benches on synthetic tables with known answers."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.10e")
+
+
+def run_post(script, folder, vdd=1.2):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    result = subprocess.run([sys.executable, script], cwd=ROOT, env=env, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+# Law bench
+def write_law(folder, slope=-1000.0, top_bw=20e6):
+    volts = np.round(np.arange(0.892, 0.9435, 1e-3), 6)
+    gain = 50.0 + slope * (volts - 0.900)
+    outside = (volts < 0.9 - 1e-9) | (volts > 0.935 + 1e-9)
+    gain[outside] += 5.0
+    bandwidth = np.where(np.isclose(volts, 0.900), top_bw, 27e6)
+    write_table(folder / "law_gain.txt", {"vctrl": volts, "gain_db": gain, "gain_hi_db": gain + 0.6,
+                                           "bw_hz": bandwidth})
+    write_table(folder / "law_vocm.txt", {"v-sweep": volts, "vocm_c2": 0.7 + 0 * volts, "vocm_c3": 0.71 + 0 * volts,
+                                           "vocm_c4": 0.72 + 0 * volts, "vocm_c5": 0.73 + 0 * volts})
+
+
+def test_law_figures(tmp_path):
+    write_law(tmp_path)
+    code, figures = run_post("benches/law_post.py", tmp_path)
+    assert code == 0
+    assert figures["range_db"] == pytest.approx(35.0, abs=1e-3)
+    assert figures["gain_top_db"] == pytest.approx(50.0, abs=1e-3)
+    assert figures["top_vctrl_v"] == pytest.approx(0.900)
+    assert figures["bw_top_mhz"] == pytest.approx(20.0)
+    assert figures["supply_sens_db_per_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["vocm_c5_v"] == pytest.approx(0.73)
+
+
+def test_law_range_follows_the_slope(tmp_path):
+    write_law(tmp_path, slope=-2000.0)
+    code, figures = run_post("benches/law_post.py", tmp_path)
+    assert code == 0
+    assert figures["range_db"] == pytest.approx(70.0, abs=1e-3)
+
+
+def test_law_fails_without_a_bandwidth_at_the_top(tmp_path):
+    write_law(tmp_path, top_bw=-1)
+    code, figures = run_post("benches/law_post.py", tmp_path)
+    assert code != 0
+    assert "bw_top_mhz" not in figures
+
+
+def test_law_fails_without_its_tables(tmp_path):
+    code, _ = run_post("benches/law_post.py", tmp_path)
+    assert code != 0
+
+
+# Compression bench: 16 steps of 6 periods at 2 MHz, amplitude rising by 1.25
+def write_compression(folder, knee=0.6, c6_knee=1.5):
+    freq, periods, steps = 2e6, 6, 16
+    time = np.arange(0, steps * periods / freq + 1e-9, 1 / freq / 200)
+    step = np.minimum((time * freq // periods).astype(int), steps - 1)
+    columns = {"time": time}
+    for prefix, start, corner, gain in (("", 0.2e-3, knee, 100.0), ("c6_", 4e-3, c6_knee, 10.0)):
+        amplitude = start * 1.25 ** step
+        output = gain * amplitude / np.sqrt(1 + (gain * amplitude / corner) ** 2)
+        wave = np.sin(2 * math.pi * freq * time)
+        columns[f"{prefix}out_diff"] = output * wave
+        columns[f"{prefix}in_diff"] = amplitude * wave
+    write_table(folder / "compression_tran.txt", columns)
+
+
+def expected_op1db_mvpp(corner):
+    # Output amplitude where 1/sqrt(1 + r^2) is -1 dB, r = ideal output over corner
+    ratio = math.sqrt(10 ** 0.1 - 1)
+    return 2e3 * corner * ratio / 10 ** (1 / 20)
+
+
+def test_compression_points(tmp_path):
+    write_compression(tmp_path)
+    code, figures = run_post("benches/compression_post.py", tmp_path)
+    assert code == 0
+    assert figures["op1db_mvpp"] == pytest.approx(expected_op1db_mvpp(0.6), rel=0.03)
+    assert figures["c6_op1db_mvpp"] == pytest.approx(expected_op1db_mvpp(1.5), rel=0.03)
+
+
+def test_compression_points_are_not_swapped(tmp_path):
+    write_compression(tmp_path, knee=1.0, c6_knee=0.6)
+    code, figures = run_post("benches/compression_post.py", tmp_path)
+    assert code == 0
+    assert figures["op1db_mvpp"] == pytest.approx(expected_op1db_mvpp(1.0), rel=0.03)
+    assert figures["c6_op1db_mvpp"] == pytest.approx(expected_op1db_mvpp(0.6), rel=0.03)
+
+
+def test_compression_fails_when_nothing_compresses(tmp_path):
+    write_compression(tmp_path, knee=1e3, c6_knee=1e3)
+    code, figures = run_post("benches/compression_post.py", tmp_path)
+    assert code != 0
+
+
+# Judge bench: 17 cases of 40 us from 1 us, cmp sampled at clocks 81 and 145
+def write_judge(folder, bits, drop=None):
+    t0, step, clock = 1e-6, 40e-6, 250e-9
+    time = np.arange(0, t0 + 17 * step + 35e-6, 50e-9)
+    cmp = np.zeros_like(time)
+    for case, bit in enumerate(bits):
+        start = t0 + case * step
+        # A passing case is above the lower threshold and below the upper one
+        lower, upper = (1, 0) if bit else (0, 0)
+        cmp[(time >= start + 80.5 * clock) & (time < start + 81.5 * clock)] = 1.2 * lower
+        cmp[(time >= start + 144.5 * clock) & (time < start + 145.5 * clock)] = 1.2 * upper
+    path = 30e-6 * (time < t0 + 17 * step) + 10e-9
+    columns = {"time": time, "v(cmp)": cmp, "i(Vpath)": path, "i(Vvctrl)": np.full_like(time, 0.2e-9)}
+    if drop:
+        columns.pop(drop)
+    write_table(folder / "judge.dat", columns)
+
+
+RIGHT_BITS = [0] * 4 + [1] * 4 + [1] * 4 + [0] * 4 + [0]
+
+
+def test_judge_right_bits(tmp_path):
+    write_judge(tmp_path, RIGHT_BITS)
+    code, figures = run_post("benches/judge_post.py", tmp_path)
+    assert code == 0
+    assert figures["wrong_decisions"] == 0
+    assert figures["bit_a134_p090"] == 1
+    assert figures["bit_a269_p270"] == 0
+    assert figures["itest_path_ua"] == pytest.approx(30.0, rel=0.01)
+    assert figures["idle_path_na"] == pytest.approx(10.0, rel=0.01)
+
+
+@pytest.mark.parametrize("case", [0, 16])
+def test_judge_counts_a_wrong_bit_at_either_end(tmp_path, case):
+    bits = list(RIGHT_BITS)
+    bits[case] = 1
+    write_judge(tmp_path, bits)
+    code, figures = run_post("benches/judge_post.py", tmp_path)
+    assert code == 0
+    assert figures["wrong_decisions"] == 1
+
+
+def test_judge_fails_without_cmp(tmp_path):
+    write_judge(tmp_path, RIGHT_BITS, drop="v(cmp)")
+    code, figures = run_post("benches/judge_post.py", tmp_path)
+    assert code != 0
+    assert "wrong_decisions" not in figures
