@@ -27,8 +27,8 @@ XMB4 bufn nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
 * The rhigh bias stays connected, so the tone's charge left on the caps when rst
 * falls decays with R*C (3.3 us) and the reading does not depend on the tone
 * phase. The clamp resets any common-mode step, such as the buffers' turn-on.
-XCC1 bufp sigp cap_cmim w=33u l=33u  ; 1.6 pF, 2.5% loss to the node's 40 fF
-XCC2 bufn sign cap_cmim w=33u l=33u
+XCC1 bufp sigp cap_cmim w=47u l=47u  ; 3.3 pF against the larger follower gates
+XCC2 bufn sign cap_cmim w=47u l=47u
 XRB1 sigp base vss rhigh w=0.5u l=615u  ; 2 MOhm, 48 kHz highpass, 30 fF of its own
 XRB2 sign base vss rhigh w=0.5u l=615u
 
@@ -41,8 +41,8 @@ XMS4 sign rstb base vdd sg13_lv_pmos w=2u l=0.13u
 * signal detector
 * The hold node has no reset switch. Its own sink brings it to the zero-input
 * level within rst (0.24 us time constant), which leaves no switch to leak.
-XMD1 vdd sigp hold_sig vss sg13_lv_nmos w=2u l=1u  ; weak inversion at 71 nA, 2 um2 (offset is stored)
-XMD2 vdd sign hold_sig vss sg13_lv_nmos w=2u l=1u
+XMD1 vdd sigp hold_sig vss sg13_lv_nmos w=8u l=4u  ; weak inversion at 71 nA, 32 um2 for a quarter of the 2 um2 offset
+XMD2 vdd sign hold_sig vss sg13_lv_nmos w=8u l=4u
 XMD3 hold_sig ndet vss vss sg13_lv_nmos w=1u l=4u  ; 142 nA, the 9:1 ratio plus drain bias
 XCH1 hold_sig vss cap_cmim w=26u l=26u  ; 1.0 pF, 0.24 us with 142 nA, 1.7 mVpp ripple at 95 mVpp
 
@@ -61,8 +61,8 @@ XMG11 refn upper thu_n vss sg13_lv_nmos w=0.5u l=0.13u
 XMG12 refn upperb thu_n vdd sg13_lv_pmos w=1u l=0.13u
 
 * reference detector
-XMD4 vdd refp hold_ref vss sg13_lv_nmos w=2u l=1u
-XMD5 vdd refn hold_ref vss sg13_lv_nmos w=2u l=1u
+XMD4 vdd refp hold_ref vss sg13_lv_nmos w=8u l=4u  ; matches XMD1
+XMD5 vdd refn hold_ref vss sg13_lv_nmos w=8u l=4u
 XMD6 hold_ref ndet vss vss sg13_lv_nmos w=1u l=4u
 XCH2 hold_ref vss cap_cmim w=26u l=26u
 

@@ -77,3 +77,6 @@ Test steps
 
 DAC steps smaller than planned
    The first whole-circuit run at tt gave gain steps of 1.35 to 1.8 dB for the 2.4 mV taps, not 2.5 dB, because near the top of the range the law is still leaving its knee. With tones set for 2.5 dB steps the output rose to 350 mVpp by step 7, and five steps failed. The tones are now set from the whole circuit itself (scripts/tone_levels.py), so every step is at 160 mVpp at tt. The steps still span about 11 dB instead of 17.5 dB.
+
+Reference detector offset under mismatch
+   The first mismatch run of the judge bench at tt passed a 95 mVpp tone, 1.5 dB below the lower edge, in one sample of four. Reset stores the detectors' zero-input difference, but the reference detector's gates then sit at base + d and base - d, so a threshold offset delta between its two followers changes its response by the fraction delta/d to first order (d is 16.8 mV at the lower edge). With 2 um2 followers that is about 0.7 dB for each sigma. The four followers are now 8u/4u (32 um2, a quarter of the offset), and the signal detector's coupling capacitors grew from 1.6 to 3.3 pF to keep the path gain with the larger gates.

@@ -16,7 +16,13 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (kit transistors, junction areas and estimated wire loads, no layout), worst over the four corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They come from the `signoff run signoff/vga.toml` of CI on this commit, whose report is build/signoff/vga/report.json. The datasheet (doc/datasheet.rst) gives every corner.
+
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+RESULT_ROWS
+
+The core is not drawn yet, so the rows that the specification sets on extracted transistors are met on the schematic only, and that item stays open in `signoff/pending` with every other unmet row and unbuilt part. A whole CI run took CI_MINUTES minutes on 8 cores.
 
 ## Commands
 
