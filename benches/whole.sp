@@ -62,10 +62,11 @@ Cdone done 0 50f
 .control
 tran 10n 325.75u 0 25n
 
-* Replica against the cells, over the reset phase of step 0
+* Replica against the cells in step 0, once the string has charged the
+* bridge line (about 3.8 us after the enable)
 let cells_cm = (v(xdut.xcore.o2p)+v(xdut.xcore.o2n)+v(xdut.xcore.o3p)+v(xdut.xcore.o3n)+v(xdut.xcore.o4p)+v(xdut.xcore.o4n)+v(xdut.xcore.o5p)+v(xdut.xcore.o5n))/8
 let replica_diff = v(xdut.xcore.rep_ocm) - cells_cm
-meas tran replica_error avg replica_diff from=5.5u to=7.5u
+meas tran replica_error avg replica_diff from=10u to=20u
 let replica_mv = replica_error*1e3
 let replica_abs_mv = abs(replica_mv)
 echo "replica_vocm_offset_mv = $&replica_mv"

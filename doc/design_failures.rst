@@ -75,6 +75,9 @@ Miller capacitance of the controlled cells
 Test steps
 ----------
 
+Replica compared before the string settled
+   The first whole-circuit run at tt put the replica 0.52 mV below the cells' mean V_ocm, and after the detector followers grew, 8.6 mV. The bench compared them 1.75 to 3.75 us after the analog enable, but the string current, switched on with the enable, first had to charge the bridge line and the signal detector's coupling capacitors from the half-cell V_ocm (vg0 rested at 0.72 V while the string was off). That took most of the 4 us reset. The string current and its matched sink now stay on in normal use (3.4 uA), so vg0 rests at V_G0, and closing tap0 only has to move the bridge line from vctrl to V_G0, which takes about 2.5 us at tt. The bench compares the replica with the cells 10 to 20 us into step 0, with step 0's tone running.
+
 DAC steps smaller than planned
    The first whole-circuit run at tt gave gain steps of 1.35 to 1.8 dB for the 2.4 mV taps, not 2.5 dB, because near the top of the range the law is still leaving its knee. With tones set for 2.5 dB steps the output rose to 350 mVpp by step 7, and five steps failed. The tones are now set from the whole circuit itself (scripts/tone_levels.py), so every step is at 160 mVpp at tt. The steps still span about 11 dB instead of 17.5 dB.
 
