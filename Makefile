@@ -4,7 +4,7 @@ RTL     := rtl/helvane_seq.sv rtl/helvane_seq_cosim.sv
 VVP     := build/rtl/helvane_seq_cosim.vvp
 PYTHON  ?= python3
 
-.PHONY: all build test whole signoff flow tone-levels plots clean
+.PHONY: all build test whole signoff flow crossings tone-levels plots clean
 
 all: build test
 
@@ -29,6 +29,10 @@ signoff: build
 
 flow:
 	bash flow/run_flow.sh
+
+# Shortest benches at the crossings of the ranges, outside CI
+crossings:
+	bash scripts/crossings.sh
 
 # Tone levels of the test steps, from the whole circuit at typical
 tone-levels: build

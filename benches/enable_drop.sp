@@ -4,8 +4,9 @@ Helvane whole circuit: test_en dropped mid-step with the clock stopped
 .include cells/helvane_vga.spice
 
 * The clock stops after edge 274 (clock 100 of step 1, upper threshold
-* selected), and test_en falls 1 us later.
-.param tclk=250n vctrl_idle=0.9
+* selected), and test_en falls 1 us later. vctrl sits at 0.5 V, far below
+* every corner's taps, so a bridge left on the DAC cannot pass unseen.
+.param tclk=250n vctrl_idle=0.5
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u

@@ -2,7 +2,7 @@ Helvane whole circuit: eight test steps with the sequencer in d_cosim
 .include cells/vga_core.spice
 .include cells/test_path.spice
 .include cells/helvane_vga.spice
-.include benches/whole_tones.inc
+.include tests/cases/whole_tones.inc
 
 * Step 0 starts on the third rising clock edge after start (3.75 us), and
 * every step lasts 160 clocks.

@@ -1,9 +1,9 @@
 Helvane IF VGA datasheet
 ========================
 
-Helvane amplifies the 1 to 2 MHz IF of an always-on wake-up receiver with a gain that falls linearly in dB as vctrl rises. It is built on IHP SG13G2 sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C) and draws about 250 uA.
+Helvane amplifies the 1 to 2 MHz IF of an always-on wake-up receiver with a gain that falls linearly in dB as vctrl rises. It is built on IHP SG13G2 sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C) and draws 248 uA at tt.
 
-Every figure below is from the schematic: kit transistors and passives, the kit's junction areas, and estimated wire loads. The core has no layout yet, so no figure is from an extracted netlist. Figures at the four corners come from the CI run of ``signoff run signoff/vga.toml`` (report build/signoff/vga/report.json), unless a row names another run.
+Every figure below is from the schematic: kit transistors and passives, the kit's junction areas, and estimated wire loads. The core has no layout yet, so no figure is from an extracted netlist. Figures at the four corners come from the CI run of ``signoff run signoff/vga.toml`` on commit 58a4ac1 (report build/signoff/vga/report.json), unless a row names another run.
 
 How it works
 ------------
@@ -14,7 +14,7 @@ The cascade has six differential cells, AC-coupled through cap_cmim with their i
 
 and once 2 g_b is a few times gm_d the gain falls by about 20 log10(e)/(n V_T) for each volt, 260 dB/V per cell. C2 is three copies of the controlled cell in parallel (45 uA) for noise, so its law matches the others. C6 is a resistor-loaded pair with a PMOS source that takes the output swing, so no bridge sees a large signal.
 
-The test mode sets eight gain steps from an rppd string DAC anchored at a replica bridge. The replica is a diode-connected bridge unit on a half-cell built from the controlled cell's unit devices, carrying the string current (1.7 uA at tt). A matched mirror takes that current back out of the half-cell output, so the half-cell diode carries the cells' diode current. The taps therefore follow the bridge threshold, V_ocm and vdd. A signal detector on outp and outn and an identical reference detector on DC threshold taps feed a latched comparator, and the sequencer strobes it against the lower and the upper edge of the window in every step.
+The test mode sets eight gain steps from an rppd string DAC anchored at a replica bridge. The replica is a diode-connected bridge unit on a half-cell built from the controlled cell's unit devices, carrying the string current (1.7 uA at tt). A matched mirror takes that current back out of the half-cell output, so the half-cell diode carries the cells' diode current. The taps therefore follow the bridge threshold, V_ocm and vdd. The string current and its sink stay on in normal use (3.4 uA), so the DAC's nodes already rest at their test levels when the test starts. A signal detector on outp and outn and an identical reference detector on DC threshold taps feed a latched comparator, and the sequencer strobes it against the lower and the upper edge of the window in every step.
 
 Pins
 ----
@@ -121,7 +121,7 @@ Performance
      - 0.52
    * - supply current, test mode idle (uA)
      - at most 400 at tt
-     - 246
+     - 248
      -
      -
      -
@@ -132,7 +132,7 @@ Performance
      - 0.03
      - 0.03
 
-The noise row comes from ``signoff sim signoff/vga.toml noise`` at each corner. The stretch rows are printed only: the range exceeds 40 dB at tt, and the noise at tt is 7.62 against the 8 nV/rtHz stretch.
+ The stretch rows are printed only: the range exceeds 40 dB at tt, and the noise at tt is 7.62 against the 8 nV/rtHz stretch.
 
 The law is steep, so its position moves with the supply. vctrl is referred to vss while the cells' common mode follows vdd, and at a fixed vctrl the gain at the top moves by 0.5 to 0.75 dB for each mV of vdd. The top of the range lies at 0.82 to 1.10 V of vctrl over the corners. A system that holds a gain with vctrl alone must therefore close its own loop around the VGA, as the receiver's AGC does. A control input referred to the replica would remove this dependence and is the first mode to add.
 
@@ -153,11 +153,83 @@ STEP_TABLE
 
 Away from tt the gain of each step moves, and steps fall outside the window, as they must. The figures of merit are that every step is judged and none is misjudged (more than 1.5 dB from an edge with the wrong bit).
 
-WHOLE_CORNERS
+The whole circuit at each corner and in the six mismatch samples at tt (the same CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Outputs of steps 0 to 7 (mVpp)
+     - Passed
+     - Judged
+     - Misjudged
+     - Replica V_ocm error (mV)
+   * - tt
+     - 161, 161, 162, 163, 164, 166, 169, 174
+     - 8
+     - 8
+     - 0
+     - -0.39
+   * - ss_cold
+     - 291, 272, 257, 242, 227, 214, 202, 192
+     - 5
+     - 8
+     - 0
+     - -0.77
+   * - ss_hot
+     - 79, 80, 81, 82, 84, 86, 88, 92
+     - 0
+     - 8
+     - 0
+     - -0.18
+   * - ff_hot
+     - 89, 92, 96, 100, 104, 110, 116, 125
+     - 4
+     - 8
+     - 0
+     - -0.37
+   * - tt, sample 1
+     - 166, 166, 167, 167, 169, 171, 174, 179
+     - 8
+     - 8
+     - 0
+     - -0.77
+   * - tt, sample 2
+     - 155, 155, 156, 156, 158, 160, 163, 167
+     - 8
+     - 8
+     - 0
+     - -0.49
+   * - tt, sample 3
+     - 167, 167, 168, 169, 171, 173, 176, 181
+     - 8
+     - 8
+     - 0
+     - 0.55
+   * - tt, sample 4
+     - 155, 156, 156, 157, 158, 159, 162, 166
+     - 8
+     - 8
+     - 0
+     - -1.22
+   * - tt, sample 5
+     - 170, 171, 172, 173, 175, 177, 180, 185
+     - 8
+     - 8
+     - 0
+     - -1.48
+   * - tt, sample 6
+     - 199, 201, 203, 206, 208, 213, 218, 225
+     - 7
+     - 8
+     - 0
+     - -1.85
+
+The replica column is the replica's V_ocm minus the mean V_ocm of C2 to C5, 10 to 20 us into step 0.
 
 The judge bench drives the test path alone with the sequencer's timing, at 1.5 dB either side of each window edge (95.2, 134.4, 190.5 and 269.0 mVpp), each at four tone phases, and once with a 17 mV differential offset at C6's output. Its stand-ins for the core are an ideal string current (1.7 uA), the replica gate at 0.987 V, and a tone source with C6's output resistance (20 kOhm) and common mode (0.86 V), all at their tt values. It must give no wrong bit at any corner and in four mismatch samples.
 
-When test_en falls the analog enable falls with it through a kit AND cell, whatever the sequencer's state. The enable_drop bench stops the clock in the middle of step 1 and then drops test_en: the bridges return to vctrl within 1 uV, and the test path's current falls from 31 uA to less than 0.2 uA.
+When test_en falls the analog enable falls with it through a kit AND cell, whatever the sequencer's state. The enable_drop bench stops the clock in the middle of step 1 and then drops test_en. In the CI run the bridges returned to vctrl within 1.1 uV at every corner, and the test path's current fell from 27 to 31 uA to at most 0.12 uA (ff_hot).
 
 What is not done
 ----------------

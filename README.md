@@ -16,13 +16,38 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-Figures from the schematic (kit transistors, junction areas and estimated wire loads, no layout), worst over the four corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They come from the `signoff run signoff/vga.toml` of CI on this commit, whose report is build/signoff/vga/report.json. The datasheet (doc/datasheet.rst) gives every corner.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from the whole `signoff run signoff/vga.toml` of the CI run on commit 58a4ac1 (26 minutes on 8 cores, SIGNOFF OPEN), whose circuits and benches are the ones here. The analog rows are from the schematic (kit transistors and passives, the kit's junction areas, estimated wire loads, no layout). The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-RESULT_ROWS
+| dB-linear range (dB) | at least 30 | 65.4 | ss_cold | met, schematic |
+| dB-linear range under mismatch, 8 samples (dB) | at least 30 | 66.3 | tt, sample 5 | met, schematic |
+| gain at the top of the range (dB) | at least 32 | 38.3 | ss_hot | met, schematic |
+| -3 dB bandwidth at the top (MHz) | at least 15 | 26.8 | ss_hot | met, schematic |
+| input-referred noise at 1 MHz at the top (nV/rtHz) | at most 12 | 9.90 | ss_hot | met, schematic |
+| output -1 dB compression at 2 MHz (mVpp) | at least 250 | 510 | ff_hot | met, schematic |
+| supply current, test mode idle (uA) | at most 400 at tt | 248 | tt | met, schematic |
+| test steps that pass (whole circuit, d_cosim) | 8 at tt | 8 | tt | met, schematic |
+| test steps judged | 8 | 8 | every corner | met, schematic |
+| misjudged steps | 0 | 0 | every corner | met, schematic |
+| misjudged steps under mismatch, 6 samples | 0 | 0 | tt, every sample | met, schematic |
+| model against transistors over the range (dB) | at most 0.5 | 0.079 | ss_cold | met, schematic |
+| sequencer bench failures | 0 | 0 | | met, Icarus |
+| unknown outputs after reset | 0 | 0 | | met, Icarus |
+| routing violations of the sequencer | 0 | 0 | | met, stock flow |
+| setup slack, slow and fast with 5% derate (ns) | at least 0 | 18.5 | slow | met, routed netlist |
+| hold slack, slow and fast with 5% derate (ns) | at least 0 | 0.132 | fast | met, routed netlist |
+| judge: wrong bits at 1.5 dB from each edge | 0 | 0 | every corner | met, schematic |
+| judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, schematic |
+| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.001 | ff_hot | met, schematic |
+| test path current after test_en drops (uA) | at most 2 | 0.12 | ff_hot | met, schematic |
+| replica V_ocm minus the cells' mean (mV) | at most 0.3 at tt | 0.39 | tt | missed, open |
+| stretch: dB-linear range at tt (dB) | at least 40 | 66.9 | tt | met, schematic |
+| stretch: noise at tt (nV/rtHz) | at most 8 | 7.62 | tt | met, schematic |
 
-The core is not drawn yet, so the rows that the specification sets on extracted transistors are met on the schematic only, and that item stays open in `signoff/pending` with every other unmet row and unbuilt part. A whole CI run took CI_MINUTES minutes on 8 cores.
+The rows after the sequencer's are the project's own: the judge bench at 1.5 dB either side of each window edge, the enable drop with the clock stopped, and the replica's V_ocm budget. The core is not drawn yet, so the rows that the specification sets on extracted transistors are met on the schematic only. That item stays open in `signoff/pending`, which lists every unmet row and unbuilt part, and CI prints it. A whole CI run takes about 26 to 28 minutes on 8 cores (1584 s and 1651 s in the last two runs).
+
+The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
 ## Commands
 
@@ -51,4 +76,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | tests/ | unit tests of the measurements, the sequencer's Icarus benches, test cases |
 | flow/ | the sequencer through the kit's stock OpenROAD flow |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, datasheet and design notes |
+| model/ | the real-number model of the cascade (vga_model.sv) and its model bench |
+| doc/ | datasheet, design review and the notes on each design failure |
