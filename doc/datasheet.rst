@@ -3,7 +3,7 @@ Helvane IF VGA datasheet
 
 Helvane amplifies the 1 to 2 MHz IF of an always-on wake-up receiver with a gain that falls linearly in dB as vctrl rises. It is built on IHP SG13G2 sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C) and draws 248 uA at tt.
 
-Every figure below is from the schematic: kit transistors and passives, the kit's junction areas, and estimated wire loads. The core has no layout yet, so no figure is from an extracted netlist. Figures at the four corners come from the CI run of ``signoff run signoff/vga.toml`` on commit 58a4ac1 (report build/signoff/vga/report.json), unless a row names another run.
+Every figure below is from the schematic: kit transistors and passives, the kit's junction areas, and estimated wire loads. The core has no layout yet, so no figure is from an extracted netlist. Figures at the four corners come from the CI run of ``signoff run signoff/vga.toml`` on commit 0c0e7a9 (report build/signoff/vga/report.json), unless a row names another run.
 
 How it works
 ------------
@@ -147,9 +147,58 @@ Test mode
 
 The tester sets test_en, drives a 1 MHz tone and pulses start. Each step lasts 160 clocks (40 us at 4 MHz). The step's tap is selected and the detectors are held in reset for the first 4 us, the comparator is strobed against the lower threshold at 20 us, and the reference detector then moves to the upper threshold and is strobed at 36 us. A step passes when its output lies between 113.3 and 226.0 mVpp (160 mVpp within 3 dB). The word is valid when done rises, 320 us after the first step started.
 
-The tone of each step is set so that the whole circuit gives 160 mVpp at tt and 27 C. The levels are in benches/whole_tones.inc, written by scripts/tone_levels.py from the whole circuit.
+The tone of each step is set so that the whole circuit gives 160 mVpp at tt and 27 C. The levels are in tests/cases/whole_tones.inc, written by scripts/tone_levels.py from the whole circuit.
 
-STEP_TABLE
+The steps in the CI run at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Tone (mVpp at the source)
+     - Output at tt (mVpp)
+     - Gain at tt (dB)
+     - Bit at tt
+   * - 0
+     - 1.017
+     - 160.0
+     - 43.95
+     - 1
+   * - 1
+     - 1.184
+     - 160.0
+     - 42.63
+     - 1
+   * - 2
+     - 1.384
+     - 160.0
+     - 41.27
+     - 1
+   * - 3
+     - 1.626
+     - 160.1
+     - 39.88
+     - 1
+   * - 4
+     - 1.917
+     - 160.1
+     - 38.45
+     - 1
+   * - 5
+     - 2.272
+     - 160.2
+     - 36.98
+     - 1
+   * - 6
+     - 2.702
+     - 160.3
+     - 35.48
+     - 1
+   * - 7
+     - 3.232
+     - 160.5
+     - 33.94
+     - 1
 
 Away from tt the gain of each step moves, and steps fall outside the window, as they must. The figures of merit are that every step is judged and none is misjudged (more than 1.5 dB from an edge with the wrong bit).
 
@@ -165,62 +214,62 @@ The whole circuit at each corner and in the six mismatch samples at tt (the same
      - Misjudged
      - Replica V_ocm error (mV)
    * - tt
-     - 161, 161, 162, 163, 164, 166, 169, 174
+     - 160, 160, 160, 160, 160, 160, 160, 161
      - 8
      - 8
      - 0
      - -0.39
    * - ss_cold
-     - 291, 272, 257, 242, 227, 214, 202, 192
+     - 289, 270, 254, 238, 222, 207, 192, 178
      - 5
      - 8
      - 0
      - -0.77
    * - ss_hot
-     - 79, 80, 81, 82, 84, 86, 88, 92
+     - 79, 80, 80, 81, 82, 83, 84, 85
      - 0
      - 8
      - 0
      - -0.18
    * - ff_hot
-     - 89, 92, 96, 100, 104, 110, 116, 125
+     - 89, 92, 95, 98, 102, 106, 110, 115
      - 4
      - 8
      - 0
      - -0.37
    * - tt, sample 1
-     - 166, 166, 167, 167, 169, 171, 174, 179
+     - 165, 165, 165, 165, 165, 165, 165, 165
      - 8
      - 8
      - 0
      - -0.77
    * - tt, sample 2
-     - 155, 155, 156, 156, 158, 160, 163, 167
+     - 155, 154, 154, 154, 154, 154, 154, 154
      - 8
      - 8
      - 0
      - -0.49
    * - tt, sample 3
-     - 167, 167, 168, 169, 171, 173, 176, 181
+     - 166, 166, 166, 167, 167, 167, 167, 168
      - 8
      - 8
      - 0
      - 0.55
    * - tt, sample 4
-     - 155, 156, 156, 157, 158, 159, 162, 166
+     - 155, 155, 154, 154, 154, 154, 154, 153
      - 8
      - 8
      - 0
      - -1.22
    * - tt, sample 5
-     - 170, 171, 172, 173, 175, 177, 180, 185
+     - 169, 170, 170, 170, 171, 171, 171, 171
      - 8
      - 8
      - 0
      - -1.48
    * - tt, sample 6
-     - 199, 201, 203, 206, 208, 213, 218, 225
-     - 7
+     - 198, 200, 201, 202, 204, 205, 207, 209
+     - 8
      - 8
      - 0
      - -1.85
@@ -229,7 +278,7 @@ The replica column is the replica's V_ocm minus the mean V_ocm of C2 to C5, 10 t
 
 The judge bench drives the test path alone with the sequencer's timing, at 1.5 dB either side of each window edge (95.2, 134.4, 190.5 and 269.0 mVpp), each at four tone phases, and once with a 17 mV differential offset at C6's output. Its stand-ins for the core are an ideal string current (1.7 uA), the replica gate at 0.987 V, and a tone source with C6's output resistance (20 kOhm) and common mode (0.86 V), all at their tt values. It must give no wrong bit at any corner and in four mismatch samples.
 
-When test_en falls the analog enable falls with it through a kit AND cell, whatever the sequencer's state. The enable_drop bench stops the clock in the middle of step 1 and then drops test_en. In the CI run the bridges returned to vctrl within 1.1 uV at every corner, and the test path's current fell from 27 to 31 uA to at most 0.12 uA (ff_hot).
+When test_en falls the analog enable falls with it through a kit AND cell, whatever the sequencer's state. The enable_drop bench stops the clock in the middle of step 1 and then drops test_en. In the CI run the bridges returned to vctrl within 1 uV at every corner, and the test path's current fell from 27 to 31 uA to at most 0.12 uA (ff_hot).
 
 What is not done
 ----------------

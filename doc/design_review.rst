@@ -45,7 +45,7 @@ The architecture was read, before any design work, by reviewers who had no part 
    * - 7
      - A minimum reset switch leaks about 3 nA at ff and 85 C against a 50 nA detector bias and moves the hold node by 2.5 mV (about 2 dB).
      - medium
-     - T-switch resets with the middle node driven to the hold level, and both detectors identical.
+     - The hold nodes have no reset switch. Each detector settles to its zero-input level within the reset through its own sink (0.24 us), so no switch leaks onto a hold node. The two detectors are identical, and the mux's vctrl path is a T-switch with its middle nodes driven to the rails in test mode.
      - ``judge`` and ``test_word_agrees`` at ss_hot and ff_hot.
    * - 8
      - With 4 dB in each controlled cell and 14 dB in C6, the last bridge sees 50 mVpp at 250 mVpp out, and OP1dB comes to 200 to 225 mVpp.
@@ -60,7 +60,7 @@ The architecture was read, before any design work, by reviewers who had no part 
    * - 10
      - Reset holds the signal detector's gates behind their coupling capacitors while the tone runs. Released at a tone peak p, the gates carry p(cos wt - 1), the square-law reading is 4.8 dB high, and a good 160 mVpp step fails. Every step repeats the same phase, so a one-phase bench can pass.
      - high
-     - The coupling capacitors are biased permanently through rhigh, and the reset T-switch sits between that node and the follower gate.
+     - The coupling capacitors are biased permanently through 2 MOhm of rhigh to the base tap, and a transmission-gate clamp ties the follower gates to the base tap during reset. The charge that a release stores decays with R*C (6.6 us) long before the strobe.
      - ``judge`` runs each level at four tone phases.
    * - 11
      - In a 24 us step the reference detector gets at most 4 us (1.25 time constants) to move from the lower to the upper threshold, so the upper edge is judged 0.8 to 1 dB low.

@@ -16,7 +16,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from the whole `signoff run signoff/vga.toml` of the CI run on commit 58a4ac1 (26 minutes on 8 cores, SIGNOFF OPEN), whose circuits and benches are the ones here. The analog rows are from the schematic (kit transistors and passives, the kit's junction areas, estimated wire loads, no layout). The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every corner.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from the whole `signoff run signoff/vga.toml` of the CI run on commit 0c0e7a9 (SIGNOFF OPEN), whose circuits and benches are the ones here. The analog rows are from the schematic (kit transistors and passives, the kit's junction areas, estimated wire loads, no layout). The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every corner.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -39,13 +39,13 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 | hold slack, slow and fast with 5% derate (ns) | at least 0 | 0.132 | fast | met, routed netlist |
 | judge: wrong bits at 1.5 dB from each edge | 0 | 0 | every corner | met, schematic |
 | judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, schematic |
-| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.001 | ff_hot | met, schematic |
+| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0006 | ss_hot | met, schematic |
 | test path current after test_en drops (uA) | at most 2 | 0.12 | ff_hot | met, schematic |
 | replica V_ocm minus the cells' mean (mV) | at most 0.3 at tt | 0.39 | tt | missed, open |
 | stretch: dB-linear range at tt (dB) | at least 40 | 66.9 | tt | met, schematic |
 | stretch: noise at tt (nV/rtHz) | at most 8 | 7.62 | tt | met, schematic |
 
-The rows after the sequencer's are the project's own: the judge bench at 1.5 dB either side of each window edge, the enable drop with the clock stopped, and the replica's V_ocm budget. The core is not drawn yet, so the rows that the specification sets on extracted transistors are met on the schematic only. That item stays open in `signoff/pending`, which lists every unmet row and unbuilt part, and CI prints it. A whole CI run takes about 26 to 28 minutes on 8 cores (1584 s and 1651 s in the last two runs).
+The judge, enable-drop and replica rows are the project's own: the judge bench at 1.5 dB either side of each window edge, the enable drop with the clock stopped, and the replica's V_ocm budget. The stretch rows are printed and gate nothing. The core is not drawn yet, so the rows that the specification sets on extracted transistors are met on the schematic only. That item stays open in `signoff/pending`, which lists every unmet row and unbuilt part, and CI prints it. A whole CI run takes about 26 to 28 minutes on 8 cores (1584 s and 1594 s in the last two runs).
 
 The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
