@@ -26,14 +26,14 @@ XMNC6 vcm_out vcm_out src6 vss sg13_lv_nmos w=2u l=0.5u   ; near the C6 pair den
 XRC6 src6 vss vss rppd w=0.5u l=292u                      ; 150 kOhm
 
 * string current and its matched sink
-* Both stay on in normal use, so vg0 and the string nodes rest at their
-* test levels. Switched off, the string had to charge the bridge line and
-* the signal detector's coupling capacitors from the half-cell V_ocm, which
-* took most of the 4 us reset.
-XMNS pstr iref vss vss sg13_lv_nmos w=3.4u l=21u          ; 1.7 uA puts V_G0 at the top of the range at tt, 71 um2
-XMPS pstr pstr vdd vdd sg13_lv_pmos w=50u l=10u ng=2     ; near weak inversion, saturated with 0.13 V left under the string
-XMPO istr pstr vdd vdd sg13_lv_pmos w=50u l=10u ng=2     ; matches XMPS, long L against the Vds difference
-XMNK isink iref vss vss sg13_lv_nmos w=3.4u l=21u         ; matches XMNS
+* Both stay on in normal use, so vg0 and the DAC taps rest at their test
+* levels and the bridge line settles within the reset phase. The source sits
+* above the DAC taps with a little over 0.1 V at sf, -40 C, 1.32 V, so it runs
+* in deep weak inversion, where it saturates at a few kT/q.
+XMNS pstr iref vss vss sg13_lv_nmos w=11u l=21u           ; 7 uA, four replica units at the top of the range at tt, 231 um2
+XMPS pstr pstr vdd vdd sg13_lv_pmos w=200u l=10u ng=8     ; weak inversion at 6.8 uA, long L against the Vds difference
+XMPO istr pstr vdd vdd sg13_lv_pmos w=200u l=10u ng=8     ; matches XMPS
+XMNK isink iref vss vss sg13_lv_nmos w=11u l=21u          ; matches XMNS
 
 * test path bias
 XMNT dtst iref vss vss sg13_lv_nmos w=7u l=7u             ; one unit, 10 uA
