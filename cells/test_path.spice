@@ -2,7 +2,7 @@
 .subckt test_path outp outn vctrl vbridge istr vg0 itest tap7 tap6 tap5 tap4 tap3 tap2
 + tap1 tap0 thsel rst strobe ten tenb cmp vdd vss
 
-Xstring vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr vss test_string unit_len=4.4u  ; 2.5 dB steps at tt with the 7 uA string current
+Xstring vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr vss test_string unit_len=4.35u  ; 17.5 dB over seven steps at tt with the 6.7 uA string current
 
 Xmux vctrl vbridge vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ten tenb vdd vss test_mux

@@ -1,6 +1,6 @@
 * test_string: rppd DAC taps from the replica gate up to the string current source
 .subckt test_string vg0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 vss
-+ params: unit_len=4.5u
++ params: unit_len=4.35u
 
 * The seven units are the whole string, so the current source at the top keeps
 * its headroom. The threshold taps have a string of their own in the test path.

@@ -28,11 +28,11 @@ XRC6 src6 vss vss rppd w=0.5u l=292u                      ; 150 kOhm
 * string current and its matched sink
 * Both stay on in normal use, so vg0 and the DAC taps rest at their test
 * levels and the bridge line settles within the reset phase. The source sits
-* above the DAC taps with a little over 0.1 V at sf, -40 C, 1.32 V, so it runs
-* in deep weak inversion, where it saturates at a few kT/q.
-XMNS pstr iref vss vss sg13_lv_nmos w=11u l=21u           ; 7 uA, four replica units at the top of the range at tt, 231 um2
-XMPS pstr pstr vdd vdd sg13_lv_pmos w=200u l=10u ng=8     ; weak inversion at 6.8 uA, long L against the Vds difference
-XMPO istr pstr vdd vdd sg13_lv_pmos w=200u l=10u ng=8     ; matches XMPS
+* on the top DAC tap, only 0.15 to 0.19 V under vdd, so it runs in deep weak
+* inversion, where it saturates within a few kT/q.
+XMNS pstr iref vss vss sg13_lv_nmos w=11u l=21u           ; 6.7 uA, four replica units at the top of the range at tt, 231 um2
+XMPS pstr pstr vdd vdd sg13_lv_pmos w=300u l=5u ng=12     ; W/L 60 keeps vdsat near 0.11 V at tt, L=5u against the Vds difference
+XMPO istr pstr vdd vdd sg13_lv_pmos w=300u l=5u ng=12     ; matches XMPS
 XMNK isink iref vss vss sg13_lv_nmos w=11u l=21u          ; matches XMNS
 
 * test path bias
