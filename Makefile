@@ -14,12 +14,14 @@ $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-test:
+# pytest and numpy come from PyPI when the machine lacks them
+test: build
+	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 	$(PYTHON) -m pytest -q tests
 
 # Whole circuit at typical: the main job
 whole: build
-	signoff sim $(CONFIG) whole --corner tt --samples 0
+	bash scripts/whole.sh
 
 signoff: build
 	for config in signoff/*.toml; do \

@@ -11,10 +11,10 @@ Rref vdd iref 100meg
 Vctl ctl 0 0.9
 Rctl ctl vbridge 1k
 
-* test mode idle, string stand-in
+* test mode idle, the DAC string on its source as in normal use
 Vten ten 0 0
 Rtenb vdd tenb 100
-Rstr istr vg0 38k
+Xstring vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr vss test_string
 Rtst vdd itest 1meg
 
 * source, 2 x 500 Ohm
