@@ -18,6 +18,12 @@ Gain at the top 38 dB
 String current lost under the string
    The replica error was -0.5 mV at tt, because the 10u/4u istr PMOS had too little drain voltage under the string and delivered less current. A 50u/10u pair near weak inversion fixed it at tt. At ss_cold the PMOS still has only 0.125 V against a 0.109 V saturation voltage, so the string must not grow.
 
+String source short of headroom at the crossings
+   With the threshold taps on the DAC string, the string source kept only 61 mV at sf, -40 C and 1.32 V. The threshold taps moved to a string of their own, and the source grew to W/L 60 (300u/5u) so that it runs in deep weak inversion. The ``string`` bench now gives it 11 to 43 mV above its saturation voltage plus 50 mV at the four sign-off corners. At three crossings it still falls short, because vdd minus V_G0 is itself under what any PMOS source needs there (113 mV at sf, -40 C, 1.32 V against about 140 mV). The attempts and their figures are in doc/crossings.rst.
+
+Replica V_ocm 0.39 mV from its budget
+   The replica half-cell takes the string current from the source and gives it back through the matched sink, so any source-to-sink difference lands in the half-cell diode. The old 50u/10u source ran short of drain voltage and gave 0.39 mV at tt in the ``whole`` bench. The replica is now four bridge units on four half-cell units, which keeps the ratio of string current to diode current, and the weak-inversion source delivers within 0.15% of the sink at tt. The ``string`` bench gives 0.05 mV at tt.
+
 Later stages adding noise at the top
    The input-referred noise was 8.3 nV/rtHz at the top at tt. At the top C2 to C5 give only about 1.3 times each, so their own noise and the 1 MOhm rhigh added about 5 nV/rtHz. C1's load went from 10 to 16 kOhm, which raised C1 to 19.5 dB and brought the noise to 7.6 nV/rtHz.
 
