@@ -104,14 +104,10 @@ let gain_top = mag(v(outp) - v(outn))
 let const.gain_lin = gain_top
 noise v(outp,outn) Vsp lin 1 1meg 1meg 1
 let irn_nv = 1e9*onoise_spectrum/const.gain_lin
-let rhigh_in = 1e9*sqrt(onoise_n.xcore.xk0.xrp.nr1^2 + onoise_n.xcore.xk0.xrn.nr1^2)/const.gain_lin
-let c1_pair = 1e9*sqrt(onoise_n.xcore.xc1.xm1.nsg13_lv_nmos^2 + onoise_n.xcore.xc1.xm2.nsg13_lv_nmos^2)/const.gain_lin
-let c1_load = 1e9*sqrt(onoise_n.xcore.xc1.xr1.nr1^2 + onoise_n.xcore.xc1.xr2.nr1^2)/const.gain_lin
-let rhigh_c2 = 1e9*sqrt(onoise_n.xcore.xk1.xrp.nr1^2 + onoise_n.xcore.xk1.xrn.nr1^2)/const.gain_lin
 echo "irn_nv = $&irn_nv"
-echo "noise_rhigh_in_nv = $&rhigh_in"
-echo "noise_c1_pair_nv = $&c1_pair"
-echo "noise_c1_load_nv = $&c1_load"
-echo "noise_rhigh_c2_nv = $&rhigh_c2"
+
+* main contributors, found by their nets in the schematic or extracted core
+shell python3 $ROOT/benches/noise_groups.py noise_groups.cmd
+source noise_groups.cmd
 .endc
 .end

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from meas import vga_meas  # noqa: E402
+from meas import netlist, vga_meas  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -23,60 +23,17 @@ FIT_MIN_POINTS = 8
 CELL_KINDS = ("vga_cell_in", "vga_cell_ctrl", "vga_cell_out")
 REFERENCES = ("vcm_in", "vcm_mid", "vcm_out")
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-class BenchError(Exception):
-    pass
+BenchError = netlist.NetlistError
+spice_number = netlist.spice_number
+subckt_body = netlist.subckt_body
+subckt_ports = netlist.subckt_ports
 
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not match:
-        raise BenchError(f"not a number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
 # netlist of the core
-
-def spice_lines(text):
-    """Logical lines of a SPICE file, with continuations joined and comments removed."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subckt_body(text, name):
-    body = None
-    for line in spice_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == name:
-            body = [line]
-        elif body is not None:
-            body.append(line)
-            if words[0].lower() == ".ends":
-                return body
-    raise BenchError(f"no subcircuit {name}")
-
-
-def subckt_ports(text, name):
-    """Port names and default parameters of a subcircuit."""
-    words = subckt_body(text, name)[0].split()[2:]
-    ports = [word for word in words if "=" not in word]
-    defaults = dict(word.split("=", 1) for word in words if "=" in word)
-    return ports, defaults
-
 
 def parse_core(core_text, cells_text):
     """The chain of the core from its input: each coupling pair and the cells that it feeds."""
