@@ -46,10 +46,8 @@ def step_windows(table, supply):
     return windows, len(strobes)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    supply = float(os.environ["SIGNOFF_VDD"])
-    table = vga_meas.read_table(os.path.join(folder, "whole.dat"))
+def measure_steps(table, supply):
+    """Level, gain and bit of each step, and the steps that the run judged."""
     for name in ["time", "vout", "vin", "rst", "strobe", "done"] + [f"word{k}" for k in range(STEPS)]:
         if name not in table:
             raise ValueError(f"whole.dat has no vector {name}")
@@ -69,7 +67,16 @@ def main():
     # A step is judged when it ran whole and its bit is a clean level once done is asserted
     judged = [k for k in range(len(levels)) if done == 1 and bits[k] is not None]
     runs_whole = len(windows) >= STEPS and strobe_count >= 2 * STEPS
-    steps_judged = len(judged) if runs_whole else 0
+    return dict(levels=levels, gains=gains, bits=bits, judged=judged, steps_judged=len(judged) if runs_whole else 0)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    table = vga_meas.read_table(os.path.join(folder, "whole.dat"))
+    steps = measure_steps(table, supply)
+    levels, gains, bits, judged = steps["levels"], steps["gains"], steps["bits"], steps["judged"]
+    steps_judged = steps["steps_judged"]
     passed = sum(1 for k in judged if bits[k] == 1)
     misjudged = vga_meas.judge_steps([levels[k] for k in judged], [bits[k] for k in judged]) if judged else []
 

@@ -1,0 +1,247 @@
+"""Near-edge bench: the whole circuit with each step's tone placed from this corner's own step gains."""
+
+import math
+import os
+import re
+import sys
+
+sys.path.insert(0, os.getcwd())
+from benches import whole_post  # noqa: E402
+from meas import vga_meas  # noqa: E402
+from model.model_bench import BenchError, run_deck  # noqa: E402
+
+STEPS = 8
+TONE_HZ = 1e6
+EDGE_OFFSET_DB = 1.5
+PLACEMENT_TOLERANCE_DB = 0.5
+CHECK_ROUNDS = 2
+
+# The coupling networks settle for about 2 us after the check tone starts, so
+# the level is read from 2 to 6 us.
+CHECK_START_S = 2e-6
+CHECK_STOP_S = 6e-6
+
+STEPS_DECK = "benches/near_edge_steps.sp"
+WHOLE_DECK = "benches/whole.sp"
+TOP_CELL = "cells/helvane_vga.spice"
+TONE_INCLUDE = ".include tests/cases/whole_tones.inc"
+TOP_INCLUDE = ".include cells/helvane_vga.spice"
+
+
+# tone placement
+
+def step_targets(steps=STEPS, offset_db=EDGE_OFFSET_DB):
+    """Output level of each step in mVpp: below and above the lower edge, then the upper edge, repeated."""
+    lower, upper = vga_meas.window_edges()
+    factor = 10 ** (offset_db / 20)
+    cycle = [lower / factor, lower * factor, upper / factor, upper * factor]
+    return [cycle[k % len(cycle)] for k in range(steps)]
+
+
+def _positive_list(values, name, length=STEPS):
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from error
+    if len(values) != length:
+        raise BenchError(f"{name}: {len(values)} values, {length} expected")
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"{name}: every value must be positive and finite")
+    return values
+
+
+def place_tones(gains_db, targets_mvpp):
+    """Source tone of each step in Vpp differential, from its gain in dB and its output target in mVpp."""
+    targets = _positive_list(targets_mvpp, "targets")
+    try:
+        gains = [float(gain) for gain in gains_db]
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"gains: {error}") from error
+    if len(gains) != len(targets) or not all(math.isfinite(gain) for gain in gains):
+        raise BenchError("gains: one finite gain for each step is needed")
+    return [target * 1e-3 / 10 ** (gain / 20) for gain, target in zip(gains, targets)]
+
+
+def correct_tones(tones, levels_mvpp, targets_mvpp):
+    """Scale each tone by its target over the level that it gave."""
+    tones = _positive_list(tones, "tones")
+    levels = _positive_list(levels_mvpp, "levels")
+    targets = _positive_list(targets_mvpp, "targets")
+    return [tone * target / level for tone, level, target in zip(tones, levels, targets)]
+
+
+def edge_margin_db(level_mvpp):
+    """dB from the nearer window edge, positive inside the window and negative outside."""
+    try:
+        level_mvpp = float(level_mvpp)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"level: {error}") from error
+    if not (math.isfinite(level_mvpp) and level_mvpp > 0):
+        raise BenchError(f"level {level_mvpp} mVpp is not positive and finite")
+    lower, upper = vga_meas.window_edges()
+    return min(20 * math.log10(level_mvpp / lower), 20 * math.log10(upper / level_mvpp))
+
+
+def wrong_decisions(levels_mvpp, bits, judged, steps_judged):
+    """Judged steps whose bit disagrees with the side of the window that the level lies on, plus every step not judged."""
+    if steps_judged == 0:
+        return STEPS
+    wrong = 0
+    for k in judged:
+        if not (0 <= k < len(levels_mvpp) and k < len(bits)):
+            raise BenchError(f"step {k} is judged but has no level or bit")
+        if bits[k] not in (0, 1):
+            raise BenchError(f"step {k} is judged without a clean bit")
+        if bits[k] != int(edge_margin_db(levels_mvpp[k]) >= 0):
+            wrong += 1
+    return wrong + STEPS - steps_judged
+
+
+def worst_placement(levels_mvpp, targets_mvpp):
+    """Step whose measured level lies furthest from its target, and that distance in dB."""
+    if not levels_mvpp:
+        raise BenchError("no step has a measured level")
+    levels = _positive_list(levels_mvpp, "levels", len(levels_mvpp))
+    targets = _positive_list(targets_mvpp[:len(levels)], "targets", len(levels))
+    errors = [20 * math.log10(level / target) for level, target in zip(levels, targets)]
+    worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
+    return worst, errors[worst]
+
+
+# decks
+
+def write_tones(path, tones):
+    with open(path, "w") as handle:
+        handle.write("* near-edge tone of each step, V peak to peak differential at the source\n")
+        for k, tone in enumerate(tones):
+            handle.write(f".param tone{k} = {tone:.6e}\n")
+
+
+def tap_lines(step, supply):
+    return [f"alter vtap{k} dc = {supply if k == step else 0}" for k in range(STEPS)]
+
+
+def step_gains(root, folder, supply):
+    """Gain at 1 MHz from the source to outp-outn with each tap selected, in dB."""
+    control = [".control", "save outp outn", "let gains = vector(8)"]
+    for step in range(STEPS):
+        control += tap_lines(step, supply)
+        control += ["op", "ac lin 1 1meg 1meg", "let gain = vdb(outp,outn)",
+                    f"let const.gains[{step}] = gain", "destroy $curplot", "setplot const"]
+    control += ["setplot new", "let step = vector(8)", "let gain_db = const.gains",
+                "set wr_singlescale", "set wr_vecnames", "wrdata near_edge_gains.txt gain_db", ".endc", ".end"]
+    (table,) = _run(root, folder, "near_edge_gains", control, ("near_edge_gains.txt",))
+    if "gain_db" not in table or len(table["gain_db"]) != STEPS:
+        raise BenchError("near_edge_gains.txt does not hold one gain for each step")
+    return [float(gain) for gain in table["gain_db"]]
+
+
+def step_levels(root, folder, supply, tones, round_number):
+    """Output level of each step's tone in mVpp, from a short transient with the tap held."""
+    name = f"near_edge_check{round_number}"
+    tables = [f"{name}_step{step}.txt" for step in range(STEPS)]
+    control = [".control", "save outp outn", "set wr_singlescale", "set wr_vecnames"]
+    for step, tone in enumerate(tones):
+        control += tap_lines(step, supply)
+        control += [f"alter @vsp[sin] = [ 0 {tone / 4:.6e} {TONE_HZ:g} ]",
+                    f"alter @vsn[sin] = [ 0 {-tone / 4:.6e} {TONE_HZ:g} ]",
+                    f"tran 10n {CHECK_STOP_S:g} 0 25n", "let vout = v(outp) - v(outn)",
+                    f"wrdata {tables[step]} vout", "destroy $curplot"]
+    control += [".endc", ".end"]
+    levels = []
+    for step, table in enumerate(_run(root, folder, name, control, tables)):
+        if "vout" not in table:
+            raise BenchError(f"{tables[step]} has no vector vout")
+        try:
+            amplitude = vga_meas.fourier_amplitude(table["time"], table["vout"], TONE_HZ, CHECK_START_S, CHECK_STOP_S)
+        except ValueError as error:
+            raise BenchError(f"{tables[step]}: {error}") from error
+        levels.append(2 * amplitude * 1e3)
+    return levels
+
+
+def _run(root, folder, name, control, tables):
+    with open(os.path.join(root, STEPS_DECK)) as handle:
+        deck = handle.read().rstrip("\n").splitlines()
+    source = os.path.join(folder, f"{name}_source.sp")
+    with open(source, "w") as handle:
+        handle.write("\n".join(deck + control) + "\n")
+    found = run_deck(source, name, folder, tables=tables)
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        if re.search(r"transient op", handle.read(), re.IGNORECASE):
+            raise BenchError(f"{name}: an operating point failed and fell back to a transient one")
+    return found
+
+
+def whole_run(root, folder, tones):
+    """Run the whole-circuit deck with the near-edge tones and return its waveform table."""
+    tones_path = os.path.join(folder, "near_edge_tones.inc")
+    write_tones(tones_path, tones)
+
+    # The top cell names its kit cells by file and the sequencer by $ROOT. The
+    # kit cells come from the netlist here, so we drop the first and fill in the second.
+    with open(os.path.join(root, TOP_CELL)) as handle:
+        top = [line for line in handle.read().splitlines()
+               if not re.match(r"\s*\.include\s+\S*sg13g2_stdcell\.spice", line, re.IGNORECASE)]
+    top_path = os.path.join(folder, "helvane_vga.spice")
+    with open(top_path, "w") as handle:
+        handle.write("\n".join(top).replace("$ROOT", root) + "\n")
+
+    with open(os.path.join(root, WHOLE_DECK)) as handle:
+        deck = handle.read().splitlines()
+    for include in (TONE_INCLUDE, TOP_INCLUDE):
+        if sum(1 for line in deck if line.strip() == include) != 1:
+            raise BenchError(f"{WHOLE_DECK} must hold the line '{include}' once")
+    replaced = {TONE_INCLUDE: f".include {tones_path}", TOP_INCLUDE: f".include {top_path}"}
+    deck = ["Helvane near-edge tones on the whole circuit"] + [replaced.get(line.strip(), line) for line in deck[1:]]
+    source = os.path.join(folder, "near_edge_whole_source.sp")
+    with open(source, "w") as handle:
+        handle.write("\n".join(deck) + "\n")
+    (table,) = run_deck(source, "near_edge_whole", folder, tables=("whole.dat",))
+    return table
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    targets = step_targets()
+
+    gains = step_gains(root, folder, supply)
+    tones = place_tones(gains, targets)
+    for round_number in range(CHECK_ROUNDS):
+        levels = step_levels(root, folder, supply, tones, round_number)
+        tones = correct_tones(tones, levels, targets)
+
+    table = whole_run(root, folder, tones)
+    try:
+        steps = whole_post.measure_steps(table, supply)
+    except ValueError as error:
+        raise BenchError(f"whole.dat: {error}") from error
+    levels, bits = steps["levels"], steps["bits"]
+    wrong = wrong_decisions(levels, bits, steps["judged"], steps["steps_judged"])
+    worst, error_db = worst_placement(levels, targets)
+
+    for k in range(STEPS):
+        print(f"gain_step{k}_db = {gains[k]:.3f}")
+        print(f"tone_step{k}_mvpp = {tones[k] * 1e3:.5f}")
+        if k < len(levels):
+            print(f"level_step{k}_mvpp = {levels[k]:.2f}")
+            print(f"edge_step{k}_db = {edge_margin_db(levels[k]):.3f}")
+        print(f"bit_step{k} = {-1 if bits[k] is None else bits[k]}")
+    print(f"placement_error_db = {abs(error_db):.3f}")
+    print(f"steps_judged = {steps['steps_judged']}")
+    print(f"wrong_decisions = {wrong}")
+
+    # A step that missed its place would be judged against an edge that it was never meant to test
+    if abs(error_db) > PLACEMENT_TOLERANCE_DB:
+        raise BenchError(f"step {worst} lies {error_db:+.2f} dB from its target level")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, KeyError, OSError, ValueError) as error:
+        print(f"near_edge: {error}", file=sys.stderr)
+        sys.exit(1)
