@@ -46,3 +46,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# Core layout from the kit's PCells, written to build/layout/vga_core.gds
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py

@@ -32,5 +32,4 @@ XMS4 ocm vbp vdd vdd sg13_lv_pmos w=6.3u l=9u             ; source unit
 * The string current enters through the bridge units and leaves through the
 * matched sink in the bias block, which leaves the diodes with the cells'
 * diode current.
-Cwo ocm vss 5f  ; wire load estimate
 .ends test_replica

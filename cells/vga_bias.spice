@@ -39,6 +39,4 @@ XMNK isink iref vss vss sg13_lv_nmos w=11u l=21u          ; matches XMNS
 XMNT dtst iref vss vss sg13_lv_nmos w=7u l=7u             ; one unit, 10 uA
 XMTW itest ten dtst vss sg13_lv_nmos w=2u l=0.13u         ; test enable switch
 
-Cwr iref vss 10f  ; wire load estimate
-Cwp vbp vss 10f   ; wire load estimate
 .ends vga_bias

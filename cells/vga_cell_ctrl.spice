@@ -15,6 +15,4 @@ XMS2 outp vbp vdd vdd sg13_lv_pmos w=6.3u l=9u           ; matches XMS1
 * bridge
 XMB outp vbridge outn vss sg13_lv_nmos w=20u l=0.5u ng=4 ; W/L 40 keeps I_F of a few uA in weak inversion
 
-Cwp outp vss 3f  ; wire load estimate
-Cwn outn vss 3f  ; wire load estimate
 .ends vga_cell_ctrl

@@ -10,6 +10,4 @@ XMT tail vbn vss vss sg13_lv_nmos w=42u l=7u ng=6        ; 60 uA, six mirror uni
 XR1 vdd outn vss rppd w=2u l=123.4u                      ; 16 kOhm for 19.5 dB, so the later cells add little noise
 XR2 vdd outp vss rppd w=2u l=123.4u                      ; matches XR1
 
-Cwp outp vss 4f  ; wire load estimate
-Cwn outn vss 4f  ; wire load estimate
 .ends vga_cell_in

@@ -12,6 +12,4 @@ XR2 vdd outp vss rppd w=2u l=184.9u                      ; matches XR1
 XMS1 outn vbp vdd vdd sg13_lv_pmos w=14u l=2u ng=2       ; 20 uA leaves 0.36 V on the resistor; short L keeps the output cap low
 XMS2 outp vbp vdd vdd sg13_lv_pmos w=14u l=2u ng=2       ; matches XMS1
 
-Cwp outp vss 5f  ; wire load estimate
-Cwn outn vss 5f  ; wire load estimate
 .ends vga_cell_out

@@ -29,23 +29,4 @@ XC6 g6p g6n outp outn iref vbp_out vdd vss vga_cell_out
 * replica
 XREP vg0 rep_ocm iref vbp vcm_mid vdd vss test_replica
 
-* wire loads, about 0.1 fF/um of route between the cells and their capacitors
-Cw1p o1p vss 6f      ; wire load estimate
-Cw1n o1n vss 6f      ; wire load estimate
-Cw2p o2p vss 10f     ; wire load estimate
-Cw2n o2n vss 10f     ; wire load estimate
-Cg2p g2p vss 10f     ; wire load estimate
-Cg2n g2n vss 10f     ; wire load estimate
-Cw3p o3p vss 5f      ; wire load estimate
-Cw3n o3n vss 5f      ; wire load estimate
-Cw4p o4p vss 5f      ; wire load estimate
-Cw4n o4n vss 5f      ; wire load estimate
-Cw5p o5p vss 5f      ; wire load estimate
-Cw5n o5n vss 5f      ; wire load estimate
-Cg6p g6p vss 5f      ; wire load estimate
-Cg6n g6n vss 5f      ; wire load estimate
-Cwb vbridge vss 40f  ; wire load estimate
-Cwr iref vss 40f     ; wire load estimate
-Cwp vbp vss 30f      ; wire load estimate
-Cwm vcm_mid vss 30f  ; wire load estimate
 .ends vga_core
