@@ -12,10 +12,11 @@ Rref vdd iref 100meg
 Vctl ctl 0 0.9
 Rctl ctl vbridge 1k
 
-* test mode idle, the DAC string on its source as in normal use
+* test mode idle
+* The DAC string belongs to the test path and is not drawn with the core, so
+* the string source feeds the replica directly and only the core is simulated.
 Vten ten 0 0
 Rtenb vdd tenb 100
-Xstring vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr vss test_string
 Rtst vdd itest 1meg
 
 * source, 2 x 500 Ohm
@@ -24,7 +25,7 @@ Vsn sn 0 dc {vdd/2} ac -0.5
 Rsp sp inp 500
 Rsn sn inn 500
 
-XCORE inp inn outp outn vbridge iref ten tenb istr vg0 itest vdd vss vga_core
+XCORE inp inn outp outn vbridge iref ten tenb vg0 vg0 itest vdd vss vga_core
 Clp outp vss 100f
 Cln outn vss 100f
 

@@ -7,7 +7,7 @@ XM2 o1p hold_ref s1 vss sg13_lv_nmos w=8u l=0.5u ng=4
 XM3 s1 nbias vss vss sg13_lv_nmos w=4u l=2u ng=4  ; 4 uA, 4 bias units
 XR1 vdd o1n vss rppd w=0.5u l=389u  ; 200 kOhm rppd, so the 0.4 V drop holds at every corner
 XR2 vdd o1p vss rppd w=0.5u l=389u
-XC5 o1p o1n cap_cmim w=22u l=22u  ; 0.73 pF, 0.3 us pole on the 2 MHz detector ripple
+XC5 o1p o1n cap_cmim w=31u l=31u  ; 1.44 pF, 0.6 us pole on the 2 MHz detector ripple, settles 6 times over in rst
 
 * first storage caps
 * During rst the second stage inputs sit at vcm, so these caps hold the
@@ -23,7 +23,7 @@ XM5 o2p x2n s2 vss sg13_lv_nmos w=8u l=0.5u ng=4
 XM6 s2 nbias vss vss sg13_lv_nmos w=4u l=2u ng=4
 XR3 vdd o2n vss rppd w=0.5u l=389u
 XR4 vdd o2p vss rppd w=0.5u l=389u
-XC6 o2p o2n cap_cmim w=22u l=22u  ; second 0.3 us pole
+XC6 o2p o2n cap_cmim w=31u l=31u  ; second 0.6 us pole
 
 * second storage caps
 XC3 o2p x3p cap_cmim w=26u l=26u  ; 1 pF, large against the latch gates

@@ -7,14 +7,15 @@ Xstring vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr vss test_string unit_len=4.35u  ;
 Xmux vctrl vbridge vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ten tenb vdd vss test_mux
 
-* the string ends double as threshold taps
-Xpeak outp outn base thl_p dac7 istr vg0 itest rst thsel ten tenb
+Xthreshold itest det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss test_threshold
+
+Xpeak outp outn det_bias base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
 + hold_sig hold_ref nbias vdd vss test_peak
 
 Xcomparator hold_sig hold_ref nbias rst strobe ten cmp vdd vss test_comparator
 
 * wire loads
-Cw1 base vss 15f  ; wire load estimate
+Cw1 det_bias vss 15f  ; wire load estimate
 Cw2 hold_sig vss 8f  ; wire load estimate
 Cw3 hold_ref vss 8f  ; wire load estimate
 Cw4 nbias vss 10f  ; wire load estimate

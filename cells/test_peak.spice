@@ -1,5 +1,5 @@
 * test_peak: signal and reference follower detectors with their bias
-.subckt test_peak outp outn base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
+.subckt test_peak outp outn det_bias base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
 + hold_sig hold_ref nbias vdd vss
 
 * bias from itest
@@ -14,29 +14,47 @@ XMP3 itest ten vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; clamps only, minimum size
 XMN2 nbias tenb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMN3 ndet tenb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* input buffers
-* The followers load outp and outn with 4.4 fF each, so the coupling caps can
-* be large. Their gain (0.86) and the coupling loss set the signal path gain to
-* 0.84 at tt, which the string's threshold taps assume.
+* signal followers
+* They load outp and outn with 4.4 fF each, so the coupling caps can be large.
 XMB1 vdd outp bufp vss sg13_lv_nmos w=4u l=0.5u ng=2  ; near weak inversion at 2 uA, gain 0.86
 XMB2 vdd outn bufn vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMB3 bufp nbias vss vss sg13_lv_nmos w=2u l=2u ng=2  ; 2 uA, slews 1.2 V/us into 1.6 pF
+XMB3 bufp nbias vss vss sg13_lv_nmos w=2u l=2u ng=2  ; 2 uA, slews 0.6 V/us into 3.3 pF
 XMB4 bufn nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
 
-* coupling to the signal detector
-* The rhigh bias stays connected, so the tone's charge left on the caps when rst
-* falls decays with R*C (3.3 us) and the reading does not depend on the tone
-* phase. The clamp resets any common-mode step, such as the buffers' turn-on.
-XCC1 bufp sigp cap_cmim w=47u l=47u  ; 3.3 pF against the larger follower gates
-XCC2 bufn sign cap_cmim w=47u l=47u
-XRB1 sigp base vss rhigh w=0.5u l=615u  ; 2 MOhm, 48 kHz highpass, 30 fF of its own
-XRB2 sign base vss rhigh w=0.5u l=615u
+* reference followers
+* Copies of the signal side, up to the detector gates, so the followers'
+* gain and the coupling divider cancel. The coupling caps store the
+* followers' offset during rst, and the threshold steps pass through them.
+XMB5 vdd folp bufrp vss sg13_lv_nmos w=4u l=0.5u ng=2  ; matches XMB1
+XMB6 vdd foln bufrn vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMB7 bufrp nbias vss vss sg13_lv_nmos w=2u l=2u ng=2  ; matches XMB3
+XMB8 bufrn nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
 
-* signal clamp, on during rst
-XMS1 sigp rst base vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-XMS2 sigp rstb base vdd sg13_lv_pmos w=2u l=0.13u  ; the PMOS conducts near vdd
-XMS3 sign rst base vss sg13_lv_nmos w=0.5u l=0.13u
-XMS4 sign rstb base vdd sg13_lv_pmos w=2u l=0.13u
+* signal coupling
+* The clamp stores the tone's value at the fall of rst on the caps. With
+* R*C at 1.1 us (1.5 us at wcs) it is gone by the lower strobe, 16 us later.
+XCC1 bufp sigp cap_cmim w=47u l=47u  ; 3.3 pF against the detector gates
+XCC2 bufn sign cap_cmim w=47u l=47u
+XRB1 sigp det_bias vss rhigh w=0.5u l=101u  ; 330 kOhm, 1.1 us
+XRB2 sign det_bias vss rhigh w=0.5u l=101u
+
+* reference coupling
+* refp and refn float after rst. Dummy resistors give them the signal side's
+* parasitic capacitance.
+XCC3 bufrp refp cap_cmim w=47u l=47u  ; matches XCC1
+XCC4 bufrn refn cap_cmim w=47u l=47u
+XRB3 refp refp vss rhigh w=0.5u l=101u  ; dummy of XRB1
+XRB4 refn refn vss rhigh w=0.5u l=101u
+
+* clamps, on during rst
+XMS1 sigp rst det_bias vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
+XMS2 sigp rstb det_bias vdd sg13_lv_pmos w=2u l=0.13u  ; the PMOS conducts near vdd
+XMS3 sign rst det_bias vss sg13_lv_nmos w=0.5u l=0.13u
+XMS4 sign rstb det_bias vdd sg13_lv_pmos w=2u l=0.13u
+XMS5 refp rst det_bias vss sg13_lv_nmos w=0.5u l=0.13u  ; matches XMS1
+XMS6 refp rstb det_bias vdd sg13_lv_pmos w=2u l=0.13u
+XMS7 refn rst det_bias vss sg13_lv_nmos w=0.5u l=0.13u
+XMS8 refn rstb det_bias vdd sg13_lv_pmos w=2u l=0.13u
 
 * signal detector
 * The hold node has no reset switch. Its own sink brings it to the zero-input
@@ -44,27 +62,27 @@ XMS4 sign rstb base vdd sg13_lv_pmos w=2u l=0.13u
 XMD1 vdd sigp hold_sig vss sg13_lv_nmos w=8u l=4u  ; weak inversion at 71 nA, 32 um2 for a quarter of the 2 um2 offset
 XMD2 vdd sign hold_sig vss sg13_lv_nmos w=8u l=4u
 XMD3 hold_sig ndet vss vss sg13_lv_nmos w=1u l=4u  ; 142 nA, the 9:1 ratio plus drain bias
-XCH1 hold_sig vss cap_cmim w=26u l=26u  ; 1.0 pF, 0.24 us with 142 nA, 1.7 mVpp ripple at 95 mVpp
+XCH1 hold_sig vss cap_cmim w=36.5u l=36.5u  ; 2.0 pF, 0.5 us with 142 nA, halves the 2 MHz ripple
 
-* reference detector gates
-XMG1 refp rst base vss sg13_lv_nmos w=0.5u l=0.13u
-XMG2 refp rstb base vdd sg13_lv_pmos w=1u l=0.13u  ; taps are low impedance, minimum is enough
-XMG3 refp lower thl_p vss sg13_lv_nmos w=0.5u l=0.13u
-XMG4 refp lowerb thl_p vdd sg13_lv_pmos w=1u l=0.13u
-XMG5 refp upper thu_p vss sg13_lv_nmos w=0.5u l=0.13u
-XMG6 refp upperb thu_p vdd sg13_lv_pmos w=1u l=0.13u
-XMG7 refn rst base vss sg13_lv_nmos w=0.5u l=0.13u
-XMG8 refn rstb base vdd sg13_lv_pmos w=1u l=0.13u
-XMG9 refn lower thl_n vss sg13_lv_nmos w=0.5u l=0.13u
-XMG10 refn lowerb thl_n vdd sg13_lv_pmos w=1u l=0.13u
-XMG11 refn upper thu_n vss sg13_lv_nmos w=0.5u l=0.13u
-XMG12 refn upperb thu_n vdd sg13_lv_pmos w=1u l=0.13u
+* reference follower inputs
+XMG1 folp rst base vss sg13_lv_nmos w=0.5u l=0.13u
+XMG2 folp rstb base vdd sg13_lv_pmos w=1u l=0.13u  ; taps are low impedance, minimum is enough
+XMG3 folp lower thl_p vss sg13_lv_nmos w=0.5u l=0.13u
+XMG4 folp lowerb thl_p vdd sg13_lv_pmos w=1u l=0.13u
+XMG5 folp upper thu_p vss sg13_lv_nmos w=0.5u l=0.13u
+XMG6 folp upperb thu_p vdd sg13_lv_pmos w=1u l=0.13u
+XMG7 foln rst base vss sg13_lv_nmos w=0.5u l=0.13u
+XMG8 foln rstb base vdd sg13_lv_pmos w=1u l=0.13u
+XMG9 foln lower thl_n vss sg13_lv_nmos w=0.5u l=0.13u
+XMG10 foln lowerb thl_n vdd sg13_lv_pmos w=1u l=0.13u
+XMG11 foln upper thu_n vss sg13_lv_nmos w=0.5u l=0.13u
+XMG12 foln upperb thu_n vdd sg13_lv_pmos w=1u l=0.13u
 
 * reference detector
 XMD4 vdd refp hold_ref vss sg13_lv_nmos w=8u l=4u  ; matches XMD1
 XMD5 vdd refn hold_ref vss sg13_lv_nmos w=8u l=4u
 XMD6 hold_ref ndet vss vss sg13_lv_nmos w=1u l=4u
-XCH2 hold_ref vss cap_cmim w=26u l=26u
+XCH2 hold_ref vss cap_cmim w=36.5u l=36.5u
 
 * switch decode, lower = nor(rst, thsel), upper = nor(rst, not thsel)
 XML1 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum logic
@@ -91,7 +109,11 @@ Cw3 bufp vss 4f  ; wire load estimate
 Cw4 bufn vss 4f  ; wire load estimate
 Cw5 hold_sig vss 5f  ; wire load estimate
 Cw6 hold_ref vss 5f  ; wire load estimate
-Cw7 refp vss 3f  ; wire load estimate
-Cw8 refn vss 3f  ; wire load estimate
+Cw7 refp vss 4f  ; wire load estimate
+Cw8 refn vss 4f  ; wire load estimate
+Cw10 bufrp vss 4f  ; wire load estimate
+Cw11 bufrn vss 4f  ; wire load estimate
+Cw12 folp vss 3f  ; wire load estimate
+Cw13 foln vss 3f  ; wire load estimate
 Cw9 nbias vss 10f  ; wire load estimate
 .ends test_peak

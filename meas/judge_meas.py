@@ -1,0 +1,136 @@
+"""Measurements of the judge bench: step levels, decisions, flip levels and edge errors."""
+
+import math
+
+import numpy as np
+
+from meas import vga_meas
+
+EDGES = ("lower", "upper")
+
+
+def edge_levels():
+    lower, upper = vga_meas.window_edges()
+    return {"lower": lower, "upper": upper}
+
+
+def db(ratio):
+    if not (ratio > 0 and math.isfinite(ratio)):
+        raise ValueError(f"cannot take the dB of {ratio}")
+    return 20 * math.log10(ratio)
+
+
+def level_mvpp(time, vdiff, freq, start, stop, min_per_period=8):
+    """Differential peak-to-peak level of the fundamental over the whole periods from start.
+
+    A least-squares fit of a sine and a constant to the simulator's own time
+    points, each weighted by its share of the window, so no interpolation
+    between coarse points lowers the amplitude.
+    """
+    time = np.asarray(time, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    if time.ndim != 1 or time.shape != vdiff.shape or len(time) < 2:
+        raise ValueError("time and vdiff must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vdiff))):
+        raise ValueError("a value is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not run backwards")
+    if freq <= 0 or stop <= start:
+        raise ValueError("freq and the window must be positive")
+    periods = math.floor((stop - start) * freq * (1 + 1e-9))
+    if periods < 1:
+        raise ValueError("the window holds no whole period")
+    end = start + periods / freq
+    if time[0] > start or time[-1] < end * (1 - 1e-12):
+        raise ValueError("the waveform does not cover the window")
+
+    inside = (time >= start) & (time <= end)
+    points = time[inside]
+    values = vdiff[inside]
+    if len(points) < min_per_period * periods:
+        raise ValueError(f"{len(points)} points for {periods} periods")
+    widths = np.gradient(points)
+    phase = 2 * math.pi * freq * points
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(points)])
+    root = np.sqrt(widths)
+    solution = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)[0]
+    return 2e3 * math.hypot(solution[0], solution[1])
+
+
+def decision(time, cmp, at, vdd):
+    """Comparator output at a sample time, which must be a clean logic level."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"no sample of cmp at {at:.4g} s")
+    value = float(np.interp(at, time, cmp))
+    if abs(value) < 0.2 * vdd:
+        return 0
+    if abs(value - vdd) < 0.2 * vdd:
+        return 1
+    raise ValueError(f"cmp is {value:.3f} V at {at:.4g} s, neither 0 nor 1")
+
+
+def flip_level(level_low, value_low, level_high, value_high):
+    """Level where a detector difference that grows as level squared crosses zero.
+
+    The two points give the line of the difference against level squared,
+    and the flip is where that line crosses zero.
+    """
+    for level in (level_low, level_high):
+        if not (level > 0 and math.isfinite(level)):
+            raise ValueError(f"level {level} is not positive")
+    if not (math.isfinite(value_low) and math.isfinite(value_high)):
+        raise ValueError("a detector difference is not finite")
+    if level_low == level_high or value_low == value_high:
+        raise ValueError("the two points do not define a line")
+    square = (value_high * level_low**2 - value_low * level_high**2) / (value_high - value_low)
+    if square <= 0:
+        raise ValueError("the difference does not cross zero at a positive level")
+    return math.sqrt(square)
+
+
+def edge_errors(flips):
+    """Worst distance of any flip level from its edge, and each edge's worst signed error, in dB.
+
+    flips maps each edge name to the list of its flip levels in mVpp.
+    """
+    edges = edge_levels()
+    signed = {}
+    for edge in EDGES:
+        levels = flips.get(edge)
+        if not levels:
+            raise ValueError(f"no flip level for the {edge} edge")
+        errors = [db(level / edges[edge]) for level in levels]
+        signed[edge] = max(errors, key=abs)
+    worst = max(abs(value) for value in signed.values())
+    return worst, signed
+
+
+def bit(lower, upper):
+    """Step bit from the two strobes: above the lower threshold and below the upper one."""
+    if lower not in (0, 1) or upper not in (0, 1):
+        raise ValueError("a decision is neither 0 nor 1")
+    return int(lower == 1 and upper == 0)
+
+
+def expected_bit(level_mvpp):
+    edges = edge_levels()
+    return int(edges["lower"] <= level_mvpp <= edges["upper"])
+
+
+def next_bracket(centre_db, below, above, step_db=0.1):
+    """Next probe centre after decisions at centre_db -/+ step_db / 2.
+
+    below and above are the decisions (1 reads above the threshold). Returns
+    None once the flip lies between the two probes, else the shifted centre.
+    A decision that reads higher below than above is not monotonic and fails.
+    """
+    if below not in (0, 1) or above not in (0, 1):
+        raise ValueError("a decision is neither 0 nor 1")
+    if below == 0 and above == 1:
+        return None
+    if below == 1 and above == 0:
+        raise ValueError(f"decisions fall with level near {centre_db:+.2f} dB")
+    if below == 1:
+        return centre_db - step_db
+    return centre_db + step_db
