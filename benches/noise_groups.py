@@ -25,23 +25,58 @@ GROUPS = {
 SOURCES = {"rhigh": "nr1", "rppd": "nr1", "sg13_lv_nmos": "nsg13_lv_nmos"}
 
 
+def chains(devices, kind, keep=frozenset()):
+    """Devices of one kind joined end to end through nets that nothing else touches.
+
+    A resistor drawn as a meander extracts as a chain of segments, so the group is
+    the chain whose outer ends reach the nets. Parasitic capacitors do not count,
+    and no chain runs through a net in keep.
+    """
+    uses = {}
+    for index, device in enumerate(devices):
+        if device["kind"] == "C":
+            continue
+        ends = device["nets"][:2] if device["kind"] == kind else device["nets"]
+        for net in ends:
+            uses.setdefault(net, []).append(index)
+    members = [index for index, device in enumerate(devices) if device["kind"] == kind]
+    parent = {index: index for index in members}
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for net, users in uses.items():
+        if net not in keep and len(users) == 2 and all(devices[user]["kind"] == kind for user in users):
+            parent[root(users[0])] = root(users[1])
+    found = {}
+    for index in members:
+        found.setdefault(root(index), []).append(index)
+    result = []
+    for group in found.values():
+        ends = [net for index in group for net in devices[index]["nets"][:2]]
+        outer = {net for net in ends if ends.count(net) == 1 or net in keep or len(uses.get(net, [])) != 2}
+        result.append(([devices[index]["path"] for index in group], outer))
+    return result
+
+
 def group_devices(devices, kind, side, other):
     """Paths of the devices of one group; every side net must be reached."""
     found = []
     reached = set()
-    for device in devices:
-        if device["kind"] != kind:
-            continue
-        if other is None:
-            gate = device["nets"][1] if len(device["nets"]) > 1 else None
+    if other is None:
+        for device in devices:
+            gate = device["nets"][1] if device["kind"] == kind and len(device["nets"]) > 1 else None
             if gate in side:
                 found.append(device["path"])
                 reached.add(gate)
-        else:
-            ends = set(device["nets"][:2])
-            if ends & side and ends & other:
-                found.append(device["path"])
-                reached |= ends & side
+    else:
+        for paths, outer in chains(devices, kind, side | other):
+            if outer & side and outer & other:
+                found += paths
+                reached |= outer & side
     if reached != side:
         raise netlist.NetlistError(f"no {kind} on {', '.join(sorted(side - reached))}")
     return found

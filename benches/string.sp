@@ -21,8 +21,18 @@ Rsn sn inn 500
 Vbr vbr 0 0.9
 Rbr vbr vbridge 1k
 
-XCORE inp inn outp outn vbridge iref ten tenb istr vg0 itest vdd vss vga_core
+XCORE inp inn outp outn vbridge iref ten tenb istr_core vg0 itest vdd vss vga_core
+Vsource istr_core istr 0
 Xstring vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr vss test_string unit_len=4.35u
+
+* A copy of the bias block held at the core's string and sink voltages gives the
+* source's saturation voltage and the sink's current, which the extracted core
+* does not name.
+Iref2 vdd iref2 10u
+XBIAS2 iref2 vbp2 vbpo2 vcmi2 vcmm2 vcmo2 istr2 isink2 itest2 ten tenb vdd vss vga_bias
+Eistr istr2 vss istr vss 1
+Eisink isink2 vss xcore.rep_ocm vss 1
+Ritest2 itest2 vdd 100k
 Clp outp vss 100f
 Cln outn vss 100f
 
@@ -32,10 +42,10 @@ op
 
 * source and sink
 let vsd = v(vdd) - v(istr)
-let vdss = @n.xcore.xbias.xmpo.nsg13_lv_pmos[vdss]
+let vdss = @n.xbias2.xmpo.nsg13_lv_pmos[vdss]
 let source_margin_mv = 1e3*(vsd - vdss - 0.05)
-let source_ua = 1e6*@n.xcore.xbias.xmpo.nsg13_lv_pmos[ids]
-let sink_ua = 1e6*@n.xcore.xbias.xmnk.nsg13_lv_nmos[ids]
+let source_ua = 1e6*i(Vsource)
+let sink_ua = 1e6*@n.xbias2.xmnk.nsg13_lv_nmos[ids]
 let source_error_pct = 100*(source_ua - sink_ua)/sink_ua
 let source_vsd_mv = 1e3*vsd
 echo "source_ua = $&source_ua"

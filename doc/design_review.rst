@@ -72,3 +72,48 @@ The architecture was read, before any design work, by reviewers who had no part 
      - medium
      - The ``judge`` bench has a gating row of the project: no wrong decision at 1.5 dB either side of each edge, at every corner and in a short mismatch run.
      - ``judge_decisions`` and ``judge_decisions_mismatch``.
+
+Review of the design as built
+-----------------------------
+
+The first build was read again by a reviewer who had no part in it (rows 13 to 18). Row 1's replica figure and row 12's judge rows now come from the benches named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At sf, -40 C, 1.32 V the string source keeps 61 mV across itself and the string gets 1.49 uA instead of 1.69 uA, so the thresholds fall about 1 dB and the matched sink unbalances the replica half-cell.
+     - high
+     - The threshold taps have a string of their own (test_threshold) fed from the test bias, so the DAC string is seven units (28 mV at tt). The source is a 300u/5u PMOS in deep weak inversion. At the four sign-off corners it keeps 11 to 43 mV over its saturation voltage plus 50 mV. At sf, -40 C, 1.32 V, at ff, -40 C, 1.32 V and at sf, 27 C it does not, because vdd minus V_G0 is itself under what any PMOS source needs there (listed in signoff/pending with its figures).
+     - ``string`` prints the source and sink currents, the source's margin and the replica V_ocm at every corner (``string_source_margin``, ``replica_vocm``), and ``make crossings`` runs it at every crossing.
+   * - 14
+     - The whole bench used the tt tones at every corner, so a comparator stuck at 0 passed at ss_hot and ff_hot. The judge bench kept its tt stand-ins.
+     - high
+     - The ``near_edge`` bench finds the corner's own step gains, places the steps 1.5 dB either side of each edge, and runs the whole circuit with the sequencer. The judge bench instantiates the real core.
+     - ``near_edge_decisions`` at every corner, ``judge_decisions``.
+   * - 15
+     - The clamp stored the tone's instantaneous value on the signal detector's coupling capacitors, and 9% of it was left at the lower strobe, so the lower edge moved with the tester's phase.
+     - high
+     - The coupling resistors are 330 kOhm, so the lower strobe comes more than ten time constants after the release at every corner.
+     - ``judge`` finds each edge's flip level at eight tone phases (``judge_edge_error``).
+   * - 16
+     - The thresholds follow the rppd sheet resistance (about 0.9 dB at the corners) and the followers' gain was scaled into the taps at tt.
+     - high
+     - The reference detector has copies of the signal followers and coupling capacitors in front of it, so their gain cancels. The thresholds still follow rppd, which is not yet cancelled.
+     - ``judge_edge_error`` at every corner. Where it is not met it is listed in signoff/pending.
+   * - 17
+     - One replica device set every step, and the step gains spread with a sigma of about 1 dB over 30 samples at tt.
+     - medium
+     - Four bridge units on four half-cell units, drawn among the six bridges by the layout script, with four times the string current.
+     - ``whole`` under mismatch (six samples at tt) prints each step's gain and its sigma.
+   * - 18
+     - The supply bench measured the core alone.
+     - medium
+     - The supply bench runs helvane_vga with test_en low and the clock stopped, so the test path's idle current and the logic cells are in the figure.
+     - ``supply_current``.

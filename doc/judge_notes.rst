@@ -49,7 +49,7 @@ Judge bench
 
 The bench (benches/judge_bench.py with benches/judge.sp) instantiates vga_core and test_path. The tone and C6's offset enter as differential currents into outp and outn, scaled by the output impedance that an AC analysis finds first, so they see the core's own output impedance with 100 fF and the followers on each output. Each step's level is a least-squares sine fit at 1 MHz to the simulator's own time points over the whole periods before each strobe.
 
-The first run has 33 steps: four levels 1.5 dB either side of each edge at eight tone phases, and one step with a 17 mV differential offset at C6's output. It gives the bits, the currents and, for every edge and phase, the flip level where the comparator's second-stage input crosses zero (a line in level squared through the two steps that bracket the edge). Probe steps then check the worst flip level of each edge with decisions 0.1 dB apart, moving 0.1 dB at a time, at most six times. In a probe step the tone changes from the lower probe to the upper probe one clock after the lower strobe, with the same phase, which leaves 15.5 us for the detector to settle.
+The first run has 33 steps: four levels 1.5 dB either side of each edge at eight tone phases, and one step with a 17 mV differential offset at C6's output. It gives the bits, the currents and, for every edge and phase, the flip level where the comparator's second-stage input crosses zero (a line in level squared through the two steps that bracket the edge). Probe steps then check the worst flip level of each edge with decisions 0.1 dB apart, moving 0.1 dB at a time, at most three times. An edge whose worst flip level is still not bracketed after that prints no judge_edge_error_db, only judge_edge_estimate_db (from the analog values) and judge_edge_undecided, so the row on it is not measured and fails. In a probe step the tone changes from the lower probe to the upper probe one clock after the lower strobe, with the same phase, which leaves 15.5 us for the detector to settle.
 
 .. list-table::
    :header-rows: 1

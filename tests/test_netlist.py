@@ -116,3 +116,26 @@ def test_missing_side_fails():
     devices = [device for device in netlist.flatten(FLAT, "vga_core") if device["path"] != "x12"]
     with pytest.raises(netlist.NetlistError, match="g1p"):
         noise_groups.group_script(devices)
+
+
+MEANDER = """
+.subckt vga_core g1p g1n vcm_in vss
+X1 g1p net_a vss rhigh w=0.5u l=100u
+X2 net_a net_b vss rhigh w=0.5u l=100u
+X3 vcm_in net_b vss rhigh w=0.5u l=100u
+X4 g1n vcm_in vss rhigh w=0.5u l=300u
+C1 net_a vss 1f
+C2 net_b g1p 1f
+.ends
+"""
+
+
+def test_meander_segments_form_one_chain():
+    devices = netlist.flatten(MEANDER, "vga_core")
+    assert sorted(noise_groups.group_devices(devices, *noise_groups.GROUPS["rhigh_in"])) == ["x1", "x2", "x3", "x4"]
+    chains = sorted(sorted(paths) for paths, _ in noise_groups.chains(devices, "rhigh", {"g1p", "g1n", "vcm_in"}))
+    assert chains == [["x1", "x2", "x3"], ["x4"]]
+    broken = [device for device in devices if device["path"] != "x2"]
+    assert sorted(sorted(paths) for paths, _ in noise_groups.chains(broken, "rhigh", {"g1p", "g1n", "vcm_in"})) == [["x1"], ["x3"], ["x4"]]
+    with pytest.raises(netlist.NetlistError, match="g1p"):
+        noise_groups.group_devices(broken, *noise_groups.GROUPS["rhigh_in"])
