@@ -35,8 +35,30 @@ def thermal_voltage(temp_c):
 
 # netlist of the core
 
-def parse_core(core_text, cells_text):
-    """The chain of the core from its input: each coupling pair and the cells that it feeds."""
+def extracted_wire(netlist_text):
+    """Capacitance on each net of an extracted core, or None where the netlist holds no core.
+
+    A coupling capacitor between two nets counts on both, as if to ground.
+    """
+    try:
+        body = subckt_body(netlist_text, "vga_core")[1:-1]
+    except BenchError:
+        return None
+    wire = {}
+    for line in body:
+        words = line.split()
+        if words[0][0].upper() == "C" and len(words) >= 4:
+            for net in words[1:3]:
+                if net not in ("vss", "0"):
+                    wire[net] = wire.get(net, 0.0) + spice_number(words[3])
+    return wire
+
+
+def parse_core(core_text, cells_text, extracted=None):
+    """The chain of the core from its input: each coupling pair and the cells that it feeds.
+
+    The schematic's wire-load estimates stand unless the extracted capacitance is given.
+    """
     instances = []
     wire = {}
     for line in subckt_body(core_text, "vga_core")[1:-1]:
@@ -48,6 +70,9 @@ def parse_core(core_text, cells_text):
             instances.append(dict(name=words[0], nodes=nodes[:-1], cell=nodes[-1], params=params))
         elif kind == "C" and len(words) >= 4 and words[2] == "vss":
             wire[words[1]] = wire.get(words[1], 0.0) + spice_number(words[3])
+
+    if extracted is not None:
+        wire = extracted
 
     bias = [item for item in instances if item["cell"] == "vga_bias"]
     if len(bias) != 1:
@@ -265,6 +290,13 @@ def run_deck(template, name, folder, params=None, tables=()):
     """Write the deck with the corner's header and cells after its title line, run it, and read its tables."""
     with open(template) as handle:
         lines = handle.read().splitlines()
+
+    # A cell that the netlist defines (the extracted core, say) is not included again from cells/
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), flags=re.IGNORECASE | re.MULTILINE))
+    lines = [line for line in lines
+             if not (found := re.match(r"\s*\.include\s+\S*?cells/(\S+)\.spice\s*$", line, flags=re.IGNORECASE))
+             or found.group(1) not in defined]
     inserted = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     if params:
         inserted.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
@@ -389,7 +421,7 @@ def main():
         core_text = handle.read()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells_text = handle.read()
-    chain = parse_core(core_text, cells_text)
+    chain = parse_core(core_text, cells_text, extracted_wire(cells_text))
 
     params, extra = block_parameters(root, folder, chain, temp_c)
     params_path = os.path.join(folder, "vga_params.txt")

@@ -313,3 +313,21 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
 def test_model_stops_on_a_garbled_or_unknown_line(tmp_path):
     assert run_model(tmp_path, SIMPLE, [1.0], extra_line="bridge_gain abc") is None
     assert run_model(tmp_path, SIMPLE, [1.0], extra_line="bridge_gain 2.0") is None
+
+
+def test_extracted_wire_counts_each_side():
+    text = """
+.subckt vga_core inp inn vss
+X1 a b vss rhigh w=0.5u l=10u
+C1 g2p vss 2f
+C2 g2p g2n 1f
+C3 0 g2n 0.5f
+.ends
+"""
+    wire = model_bench.extracted_wire(text)
+    assert wire["g2p"] == pytest.approx(3e-15)
+    assert wire["g2n"] == pytest.approx(1.5e-15)
+    assert "vss" not in wire and "0" not in wire
+    assert model_bench.extracted_wire(".subckt other a b\nR1 a b 1k\n.ends\n") is None
+    with pytest.raises(BenchError):
+        model_bench.extracted_wire(text.replace("C2 g2p g2n 1f", "C2 g2p g2n wide"))
