@@ -51,15 +51,15 @@ The design has no feedback amplifier and no self-biased block, since every bias 
 
 ## Commands
 
-The main job runs the whole circuit at typical, with the sequencer in d_cosim, and prints each step's output level, gain and bit:
+The main job runs the whole circuit at typical on the extracted core, with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes about 18 minutes on one core, says so when it starts, and fails only when the run gives no figures:
 
     make whole
 
-The tests (the measurement code's known-answer tests):
+The tests (the measurement code's known-answer tests), which install pytest and numpy from PyPI where the machine lacks them:
 
     make test
 
-CI (`.ci/run`) installs what it needs, builds the sequencer, runs the tests, and then runs `signoff run` on every configuration in `signoff/`.
+CI (`.ci/run`) builds the sequencer and the core's layout from source, runs `make test`, and then runs `signoff run` on every configuration in `signoff/`: `vga.toml` (every row of the specification, with the drawn core extracted) and `core.toml` (the drawn core alone, with DRC, LVS and extraction). It prints the open rows and its wall and CPU time.
 
 ## Sign-off
 
