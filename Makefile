@@ -48,6 +48,12 @@ clean:
 	rm -rf build
 
 # Core layout from the kit's PCells, written to build/layout/vga_core.gds
-.PHONY: layout
+.PHONY: layout extracted
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py
+
+# Magic's extraction of the core, with each transistor's fingers merged into one
+# device as the kit's model describes a multi-finger PCell; the benches simulate it
+extracted: layout
+	signoff extract signoff/core.toml vga_core
+	$(PYTHON) layout/reduce_netlist.py build/extracted/vga_core.spice build/extracted/vga_core_merged.spice

@@ -16,7 +16,10 @@ Vcm cm 0 0.6
 Rsp cm inp 500
 Rsn cm inn 500
 
-Vclk clk_src 0 PULSE(0 {vdd} 0.5u 1n 1n {tclk/2-1n} {tclk} 274)
+* Smooth clock with edges of about 4 ns, as in the whole-circuit bench, gated
+* off in the low half of cycle 274
+Bclk clk_src 0 V = {vdd}/2*(1+tanh(20*sin(2*pi*(time-0.5u)/tclk)))*(1+tanh((time-0.45u)/5n))/2
++ *(1-tanh((time-0.5u-273.75*tclk)/5n))/2
 Vrst rst_src 0 PWL(0 0 1u 0 1.001u {vdd})
 Vten ten_src 0 PWL(0 0 1.5u 0 1.501u {vdd} 70u {vdd} 70.001u 0)
 Vstart start_src 0 PWL(0 0 3.1u 0 3.101u {vdd} 4.1u {vdd} 4.101u 0)
@@ -37,7 +40,9 @@ Cln outn 0 100f
 tran 10n 76u 0 100n
 let idd = -i(Vdd)
 let bridge_error = v(xdut.vbridge) - v(vctrl)
-meas tran idle_before avg idd from=2.5u to=3.0u
+* The idle reference is taken before the clock starts, because the clock
+* buffer's own current would otherwise hide a test path left on.
+meas tran idle_before avg idd from=0.2u to=0.45u
 meas tran during avg idd from=60u to=65u
 meas tran after avg idd from=73u to=76u
 meas tran bridge_during avg bridge_error from=60u to=65u

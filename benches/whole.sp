@@ -28,8 +28,10 @@ En srcn cm tone 0 -0.5
 Rsp srcp inp 500
 Rsn srcn inn 500
 
-* Tester control lines, 50 Ohm and 1 ns edges
-Vclk clk_src 0 PULSE(0 {vdd} 0.5u 1n 1n {tclk/2-1n} {tclk})
+* Tester control lines through 50 Ohm. The clock rises first at 0.5 us, with
+* edges of about 4 ns, from a smooth source: a PULSE sets four breakpoints a
+* cycle, each of which restarts the time step, and they cost two thirds of the run.
+Bclk clk_src 0 V = {vdd}/2*(1+tanh(20*sin(2*pi*(time-0.5u)/tclk)))*(1+tanh((time-0.45u)/5n))/2
 Vrst rst_src 0 PWL(0 0 1u 0 1.001u {vdd})
 Vten ten_src 0 PWL(0 0 1.5u 0 1.501u {vdd})
 Vstart start_src 0 PWL(0 0 3.1u 0 3.101u {vdd} 4.1u {vdd} 4.101u 0)

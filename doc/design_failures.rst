@@ -66,6 +66,24 @@ Supply read inside .control
 Slow co-simulation runs
    The sequencer deck took 12 minutes because a 1 ns step limit held the simulator at the clock's edge rate everywhere. With a 100 ns limit and the default integration it takes about 4 minutes with the same results.
 
+Extracted core
+--------------
+
+Operating points of the extracted core
+   On the extracted core every operating point ran a long failed Newton iteration before it fell back to gmin stepping, and the dummy devices' floating nets had no DC path. The sign-off options now go to gmin stepping at once (noopiter) and put 1 TOhm shunts on every node (rshunt), which carry under 2 pA.
+
+Whole-circuit run twice as slow on the extracted core
+   The whole-circuit transient took 20.5 CPU-minutes at tt on Magic's extraction, against about 9 on the schematic. Magic writes every finger as a transistor of its own, so the core had 292 PSP instances instead of 74, and the device evaluation took 80% of the run. ``make extracted`` now merges the fingers of each transistor into one device with ng fingers and the summed junction areas, which is how the kit's model describes a multi-finger PCell, and keeps every extracted capacitor. The merged core gives 0.46 dB more gain at the top at tt (41.89 against 41.43 dB) and 20.3 against 18.9 MHz, because the kit's model gives a single-finger device about 8% more gate capacitance than one finger of a multi-finger device.
+
+Clock breakpoints
+   Most time points of the whole-circuit run sat at the tester clock's edges. A PULSE source sets four breakpoints a cycle and the step restarts small at each of them, so the 4 MHz clock cost about 37 of the 51 time points of a cycle. The clock is now a smooth source with edges of about 4 ns, which sets no breakpoints. Together with the merged fingers the run takes 5.5 CPU-minutes at tt (20.5 before).
+
+C1 load slip missed on the drawn core
+   The planted C1 load slip edited only the cell's netlist, which no bench simulates once the core is drawn, so gain_at_top stayed met under it. The slip is now drawn in the layout script as well, and the fault rebuilds the extraction (27.2 dB at the top at tt under the fault).
+
+Enable-drop reference with the clock running
+   The enable-drop bench took its idle reference while the clock ran, so the clock buffer's own current sat in the reference and could hide a test path left on (the figure was an absolute difference). With the smoother clock edges the buffer draws about 0.5 uA more, which showed it. The reference is now taken before the clock starts.
+
 Model
 -----
 
