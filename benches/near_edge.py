@@ -14,10 +14,18 @@ STEPS = 8
 TONE_HZ = 1e6
 EDGE_OFFSET_DB = 1.5
 PLACEMENT_TOLERANCE_DB = 0.5
-CHECK_ROUNDS = 2
+CHECK_ROUNDS = 4
+CHECK_TOLERANCE_DB = 0.1
+
+# Slope of output level against tone, in dB per dB, that the correction assumes
+# at most and at least. At ss_cold the lowest step is already 1.4 dB into
+# compression at the lower edge, so the slope is measured rather than taken as 1.
+MIN_SLOPE = 0.25
+MAX_SLOPE = 1.0
 
 # The coupling networks settle for about 2 us after the check tone starts, so
-# the level is read from 2 to 6 us.
+# the level is read from 2 to 6 us. The whole circuit reads each step later and
+# comes out 0.03 dB higher at ss_cold (0.01 dB at tt).
 CHECK_START_S = 2e-6
 CHECK_STOP_S = 6e-6
 
@@ -30,12 +38,33 @@ TOP_INCLUDE = ".include cells/helvane_vga.spice"
 
 # tone placement
 
-def step_targets(steps=STEPS, offset_db=EDGE_OFFSET_DB):
-    """Output level of each step in mVpp: below and above the lower edge, then the upper edge, repeated."""
+def step_targets(gains_db, offset_db=EDGE_OFFSET_DB):
+    """Output level of each step in mVpp, the upper edge on the four steps with the most gain.
+
+    In order of falling gain the steps go above and below the upper edge twice,
+    then above and below the lower edge twice. The steps with the least gain
+    saturate below the upper edge at ss_cold (the lowest near 158 mVpp), so no
+    tone could place them above it.
+    """
+    gains = _finite_list(gains_db, "gains")
     lower, upper = vga_meas.window_edges()
     factor = 10 ** (offset_db / 20)
-    cycle = [lower / factor, lower * factor, upper / factor, upper * factor]
-    return [cycle[k % len(cycle)] for k in range(steps)]
+    by_rank = [upper * factor, upper / factor] * 2 + [lower * factor, lower / factor] * 2
+    order = sorted(range(STEPS), key=lambda k: (-gains[k], k))
+    targets = [0.0] * STEPS
+    for rank, k in enumerate(order):
+        targets[k] = by_rank[rank]
+    return targets
+
+
+def _finite_list(values, name, length=STEPS):
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from error
+    if len(values) != length or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{name}: {length} finite values expected")
+    return values
 
 
 def _positive_list(values, name, length=STEPS):
@@ -53,21 +82,30 @@ def _positive_list(values, name, length=STEPS):
 def place_tones(gains_db, targets_mvpp):
     """Source tone of each step in Vpp differential, from its gain in dB and its output target in mVpp."""
     targets = _positive_list(targets_mvpp, "targets")
-    try:
-        gains = [float(gain) for gain in gains_db]
-    except (TypeError, ValueError) as error:
-        raise BenchError(f"gains: {error}") from error
-    if len(gains) != len(targets) or not all(math.isfinite(gain) for gain in gains):
-        raise BenchError("gains: one finite gain for each step is needed")
+    gains = _finite_list(gains_db, "gains", len(targets))
     return [target * 1e-3 / 10 ** (gain / 20) for gain, target in zip(gains, targets)]
 
 
-def correct_tones(tones, levels_mvpp, targets_mvpp):
-    """Scale each tone by its target over the level that it gave."""
-    tones = _positive_list(tones, "tones")
-    levels = _positive_list(levels_mvpp, "levels")
-    targets = _positive_list(targets_mvpp, "targets")
-    return [tone * target / level for tone, level, target in zip(tones, levels, targets)]
+def next_tone(history, target_mvpp):
+    """Tone for the next check of one step, from its (tone, level) pairs so far.
+
+    The first correction scales the tone by target over level. Later ones follow
+    the slope between the last two checks in dB per dB.
+    """
+    if not history:
+        raise BenchError("no check of the step to correct from")
+    tones = _positive_list([tone for tone, _ in history], "tones", len(history))
+    levels = _positive_list([level for _, level in history], "levels", len(history))
+    target = _positive_list([target_mvpp], "target", 1)[0]
+    slope = 1.0
+    if len(history) >= 2 and tones[-1] != tones[-2]:
+        slope = math.log(levels[-1] / levels[-2]) / math.log(tones[-1] / tones[-2])
+        slope = min(max(slope, MIN_SLOPE), MAX_SLOPE)
+    return tones[-1] * (target / levels[-1]) ** (1 / slope)
+
+
+def placement_db(level_mvpp, target_mvpp):
+    return 20 * math.log10(level_mvpp / target_mvpp)
 
 
 def edge_margin_db(level_mvpp):
@@ -137,27 +175,60 @@ def step_gains(root, folder, supply):
 
 
 def step_levels(root, folder, supply, tones, round_number):
-    """Output level of each step's tone in mVpp, from a short transient with the tap held."""
+    """Output level in mVpp of each step in tones (step: tone), from a short transient with the tap held."""
     name = f"near_edge_check{round_number}"
-    tables = [f"{name}_step{step}.txt" for step in range(STEPS)]
+    steps = sorted(tones)
+    tables = [f"{name}_step{step}.txt" for step in steps]
     control = [".control", "save outp outn", "set wr_singlescale", "set wr_vecnames"]
-    for step, tone in enumerate(tones):
+    for step, table in zip(steps, tables):
+        tone = tones[step]
         control += tap_lines(step, supply)
         control += [f"alter @vsp[sin] = [ 0 {tone / 4:.6e} {TONE_HZ:g} ]",
                     f"alter @vsn[sin] = [ 0 {-tone / 4:.6e} {TONE_HZ:g} ]",
                     f"tran 10n {CHECK_STOP_S:g} 0 25n", "let vout = v(outp) - v(outn)",
-                    f"wrdata {tables[step]} vout", "destroy $curplot"]
+                    f"wrdata {table} vout", "destroy $curplot"]
     control += [".endc", ".end"]
-    levels = []
-    for step, table in enumerate(_run(root, folder, name, control, tables)):
-        if "vout" not in table:
-            raise BenchError(f"{tables[step]} has no vector vout")
+    levels = {}
+    for step, table, found in zip(steps, tables, _run(root, folder, name, control, tables)):
+        if "vout" not in found:
+            raise BenchError(f"{table} has no vector vout")
         try:
-            amplitude = vga_meas.fourier_amplitude(table["time"], table["vout"], TONE_HZ, CHECK_START_S, CHECK_STOP_S)
+            amplitude = vga_meas.fourier_amplitude(found["time"], found["vout"], TONE_HZ, CHECK_START_S, CHECK_STOP_S)
         except ValueError as error:
-            raise BenchError(f"{tables[step]}: {error}") from error
-        levels.append(2 * amplitude * 1e3)
+            raise BenchError(f"{table}: {error}") from error
+        levels[step] = 2 * amplitude * 1e3
     return levels
+
+
+def settle_tones(root, folder, supply, tones, targets):
+    """Check and correct the tones until every step lies within CHECK_TOLERANCE_DB of its target.
+
+    Each round checks only the steps not yet there. Each step keeps the checked
+    tone that came nearest its target, and one that is still more than
+    PLACEMENT_TOLERANCE_DB away after CHECK_ROUNDS fails the bench before the
+    whole circuit runs.
+    """
+    histories = {k: [] for k in range(STEPS)}
+    pending = {k: tones[k] for k in range(STEPS)}
+    for round_number in range(CHECK_ROUNDS):
+        levels = step_levels(root, folder, supply, pending, round_number)
+        if sorted(levels) != sorted(pending):
+            raise BenchError(f"check {round_number} returned steps {sorted(levels)}, not {sorted(pending)}")
+        for k, level in levels.items():
+            histories[k].append((pending[k], level))
+        pending = {k: next_tone(histories[k], targets[k]) for k in levels
+                   if abs(placement_db(levels[k], targets[k])) > CHECK_TOLERANCE_DB}
+        if not pending:
+            break
+
+    best = {}
+    for k, history in histories.items():
+        best[k] = min(history, key=lambda pair: abs(placement_db(pair[1], targets[k])))
+        error_db = placement_db(best[k][1], targets[k])
+        if abs(error_db) > PLACEMENT_TOLERANCE_DB:
+            raise BenchError(f"step {k} stays {error_db:+.2f} dB from its target of {targets[k]:.1f} mVpp "
+                             f"after {len(history)} checks")
+    return [best[k][0] for k in range(STEPS)], [len(histories[k]) for k in range(STEPS)]
 
 
 def _run(root, folder, name, control, tables):
@@ -205,13 +276,10 @@ def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     supply = float(os.environ["SIGNOFF_VDD"])
-    targets = step_targets()
 
     gains = step_gains(root, folder, supply)
-    tones = place_tones(gains, targets)
-    for round_number in range(CHECK_ROUNDS):
-        levels = step_levels(root, folder, supply, tones, round_number)
-        tones = correct_tones(tones, levels, targets)
+    targets = step_targets(gains)
+    tones, checks = settle_tones(root, folder, supply, place_tones(gains, targets), targets)
 
     table = whole_run(root, folder, tones)
     try:
@@ -224,7 +292,9 @@ def main():
 
     for k in range(STEPS):
         print(f"gain_step{k}_db = {gains[k]:.3f}")
+        print(f"target_step{k}_mvpp = {targets[k]:.2f}")
         print(f"tone_step{k}_mvpp = {tones[k] * 1e3:.5f}")
+        print(f"checks_step{k} = {checks[k]}")
         if k < len(levels):
             print(f"level_step{k}_mvpp = {levels[k]:.2f}")
             print(f"edge_step{k}_db = {edge_margin_db(levels[k]):.3f}")

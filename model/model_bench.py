@@ -29,50 +29,24 @@ subckt_body = netlist.subckt_body
 subckt_ports = netlist.subckt_ports
 
 
+MOS_LINE = re.compile(r"^\s*X\S*\s.*\bsg13_lv_[np]mos\b", re.IGNORECASE)
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
 
 # netlist of the core
 
-def extracted_wire(netlist_text):
-    """Capacitance on each net of an extracted core, or None where the netlist holds no core.
-
-    A coupling capacitor between two nets counts on both, as if to ground.
-    """
-    try:
-        body = subckt_body(netlist_text, "vga_core")[1:-1]
-    except BenchError:
-        return None
-    wire = {}
-    for line in body:
-        words = line.split()
-        if words[0][0].upper() == "C" and len(words) >= 4:
-            for net in words[1:3]:
-                if net not in ("vss", "0"):
-                    wire[net] = wire.get(net, 0.0) + spice_number(words[3])
-    return wire
-
-
-def parse_core(core_text, cells_text, extracted=None):
-    """The chain of the core from its input: each coupling pair and the cells that it feeds.
-
-    The schematic's wire-load estimates stand unless the extracted capacitance is given.
-    """
+def parse_core(core_text, cells_text):
+    """The chain of the core from its input: each coupling pair and the cells that it feeds."""
     instances = []
-    wire = {}
     for line in subckt_body(core_text, "vga_core")[1:-1]:
         words = line.split()
-        kind = words[0][0].upper()
-        if kind == "X":
+        if words[0][0].upper() == "X":
             nodes = [word for word in words[1:] if "=" not in word]
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             instances.append(dict(name=words[0], nodes=nodes[:-1], cell=nodes[-1], params=params))
-        elif kind == "C" and len(words) >= 4 and words[2] == "vss":
-            wire[words[1]] = wire.get(words[1], 0.0) + spice_number(words[3])
-
-    if extracted is not None:
-        wire = extracted
 
     bias = [item for item in instances if item["cell"] == "vga_bias"]
     if len(bias) != 1:
@@ -101,10 +75,10 @@ def parse_core(core_text, cells_text, extracted=None):
             side=pair["params"].get("cap_side", pair_defaults.get("cap_side")),
             length=pair["params"].get("res_len", pair_defaults.get("res_len")),
             reference=REFERENCES.index(reference),
-            pair_wire=(wire.get(inputs[0], 0.0) + wire.get(inputs[1], 0.0)) / 2,
             kind=cells[0]["cell"],
             cells=len(cells),
-            cell_wire=(wire.get(outputs[0], 0.0) + wire.get(outputs[1], 0.0)) / 2,
+            inputs=inputs,
+            outputs=outputs,
         ))
         nets = outputs
         if len(chain) > 12:
@@ -115,6 +89,67 @@ def parse_core(core_text, cells_text, extracted=None):
             or any(kind != "vga_cell_ctrl" for kind in kinds[1:-1]):
         raise BenchError(f"unexpected chain {kinds}")
     return chain
+
+
+def chain_nodes(chain):
+    """Net pairs of the chain in signal order: the input, then each cell's input and output."""
+    nodes = [("inp", "inn")]
+    for stage in chain:
+        nodes += [stage["inputs"], stage["outputs"]]
+    return nodes
+
+
+def wire_loads(netlist_text, nodes):
+    """Wiring capacitance of the chain as the differential half circuit sees it.
+
+    Returns the capacitance to ground of each node and the coupling between
+    nodes, per half circuit. Nets off the chain are taken as AC ground. A
+    capacitor between the two halves of one node counts twice. One between p
+    and p (or n and n) of two nodes is half a coupling capacitor between them.
+    One between p and n of two nodes puts its full value to ground on both and
+    minus half of it as their coupling, because the far end moves against the
+    near one. Returns None where the netlist holds no core.
+    """
+    try:
+        body = subckt_body(netlist_text, "vga_core")[1:-1]
+    except BenchError:
+        return None
+    where = {}
+    for index, pair in enumerate(nodes):
+        for side, net in enumerate(pair):
+            where[net] = (index, side)
+
+    ground = [0.0] * len(nodes)
+    coupling = {}
+    seen = set()
+    for line in body:
+        words = line.split()
+        seen.update(word for word in words[1:] if "=" not in word)
+        if words[0][0].upper() != "C" or len(words) < 4:
+            continue
+        value = spice_number(words[3])
+        first, second = where.get(words[1]), where.get(words[2])
+        if first is None and second is None:
+            continue
+        if first is None or second is None:
+            ground[(first or second)[0]] += value / 2
+        elif first == second:
+            continue
+        elif first[0] == second[0]:
+            ground[first[0]] += 2 * value
+        else:
+            key = tuple(sorted((first[0], second[0])))
+            if first[1] == second[1]:
+                coupling[key] = coupling.get(key, 0.0) + value / 2
+            else:
+                ground[first[0]] += value
+                ground[second[0]] += value
+                coupling[key] = coupling.get(key, 0.0) - value / 2
+
+    missing = [net for net in where if net not in seen]
+    if missing:
+        raise BenchError(f"the core has no net {missing[0]}")
+    return ground, coupling
 
 
 # parameter extraction
@@ -286,18 +321,64 @@ def run(command, folder, log_name):
     return text
 
 
+def core_pre_layout(netlist_text):
+    """The kit's pre_layout switch that every transistor of vga_core sets, or None for a schematic core."""
+    try:
+        body = subckt_body(netlist_text, "vga_core")[1:-1]
+    except BenchError:
+        return None
+    values = {re.search(r"\bpre_layout=(\S+)", line).group(1) if "pre_layout=" in line else None
+              for line in body if MOS_LINE.match(line)}
+    if not values:
+        return None
+    if len(values) != 1 or None in values:
+        raise BenchError("the core's transistors disagree on pre_layout")
+    return values.pop()
+
+
+def with_pre_layout(netlist_text, value):
+    """The netlist with pre_layout set on every transistor that leaves it at the kit's default."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if MOS_LINE.match(line) and "pre_layout=" not in line:
+            code, _, comment = line.partition(";")
+            line = f"{code.rstrip()} pre_layout={value}" + (f" ;{comment}" if comment else "")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def block_netlist(folder):
+    """The netlist for the decks, with the blocks' transistors modelled as the core's are.
+
+    An extracted core sets pre_layout=0, which drops the kit's allowance for
+    overlap and fringe capacitance that the extraction now holds. The blocks
+    that give the model its parameters must drop it too, since the model adds
+    the extracted wiring itself; with the allowance kept they gave 0.45 dB
+    less gain than the extracted core at the top.
+    """
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        text = handle.read()
+    value = core_pre_layout(text)
+    if value is None:
+        return os.environ["SIGNOFF_NETLIST"], text
+    path = os.path.join(folder, "netlist_blocks.spice")
+    with open(path, "w") as handle:
+        handle.write(with_pre_layout(text, value))
+    return path, text
+
+
 def run_deck(template, name, folder, params=None, tables=()):
     """Write the deck with the corner's header and cells after its title line, run it, and read its tables."""
     with open(template) as handle:
         lines = handle.read().splitlines()
 
     # A cell that the netlist defines (the extracted core, say) is not included again from cells/
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), flags=re.IGNORECASE | re.MULTILINE))
+    netlist, text = block_netlist(folder)
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.IGNORECASE | re.MULTILINE))
     lines = [line for line in lines
              if not (found := re.match(r"\s*\.include\s+\S*?cells/(\S+)\.spice\s*$", line, flags=re.IGNORECASE))
              or found.group(1) not in defined]
-    inserted = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    inserted = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
     if params:
         inserted.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
     deck = os.path.join(folder, f"{name}.sp")
@@ -317,7 +398,7 @@ def run_deck(template, name, folder, params=None, tables=()):
         raise BenchError(f"{name}: {error}") from error
 
 
-def block_parameters(root, folder, chain, temp_c):
+def block_parameters(root, folder, chain, loads, temp_c):
     bridge, fixed, limit = run_deck(os.path.join(root, "model", "blocks.sp"), "blocks", folder,
                                     tables=("block_bridge.txt", "block_fixed.txt", "block_limit.txt"))
     thermal_v = thermal_voltage(temp_c)
@@ -370,14 +451,17 @@ def block_parameters(root, folder, chain, temp_c):
             os.replace(os.path.join(folder, "pair.txt"), os.path.join(folder, f"{name}.txt"))
             measured[key] = pair_values(float(table["pair_c"][0]), float(table["pair_g"][0]),
                                         float(table["pair_c22"][0]))
+    ground, coupling = loads
     for index, stage in enumerate(chain):
         c, r, cp = measured[(stage["side"], stage["length"], stage["reference"])]
         params[f"pair_c_{index}"] = c
         params[f"pair_r_{index}"] = r
         params[f"pair_cp_{index}"] = cp
-        params[f"pair_cw_{index}"] = stage["pair_wire"]
-        params[f"cell_cw_{index}"] = stage["cell_wire"]
+        params[f"pair_cw_{index}"] = ground[2 * index + 1]
+        params[f"cell_cw_{index}"] = ground[2 * index + 2]
         params[f"cells_{index}"] = stage["cells"]
+    for (first, second), value in sorted(coupling.items()):
+        params[f"couple_{first}_{second}"] = value
 
     extra = dict(bridge_fit_db=law["fit_db"], ctrl_vocm=float(fixed["ctrl_vocm"][0]))
     return params, extra
@@ -421,9 +505,13 @@ def main():
         core_text = handle.read()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells_text = handle.read()
-    chain = parse_core(core_text, cells_text, extracted_wire(cells_text))
+    chain = parse_core(core_text, cells_text)
 
-    params, extra = block_parameters(root, folder, chain, temp_c)
+    # wiring of the extracted core, or else the schematic's wire-load estimates
+    nodes = chain_nodes(chain)
+    loads = wire_loads(cells_text, nodes) or wire_loads(core_text, nodes)
+
+    params, extra = block_parameters(root, folder, chain, loads, temp_c)
     params_path = os.path.join(folder, "vga_params.txt")
     write_params(params_path, params, corner)
 

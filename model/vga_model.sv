@@ -3,7 +3,9 @@
 // each behind its coupling highpass and ahead of its own output pole, with a
 // soft limit at C6. A controlled cell has the gain gm_in / (gm_d + g_o + 2 g_b),
 // where the bridge conductance g_b grows exponentially with vctrl in weak
-// inversion and bends over in moderate inversion.
+// inversion and bends over in moderate inversion. Wiring between two nodes of
+// the chain enters gain_db() by the Miller theorem at the levels of the nodes,
+// and the transient as a capacitive tie from one node to the other.
 // We read the parameters from the file named by +vga_params, and gain_db() gives
 // the small-signal gain at any vctrl and frequency.
 `timescale 1ns/1ps
@@ -61,6 +63,19 @@ module vga_model #(
     real cell_cw[0:max_stages+1];
     real cells[0:max_stages+1];
 
+    // Node 0 is the input, node 2k+1 the input of cell k and node 2k+2 its
+    // output. couple holds the wiring between two nodes per half circuit, and
+    // level and phase the signal on each node relative to the input, from the
+    // last pass.
+    localparam int max_nodes = 2 * max_stages + 5;
+    real couple[0:max_nodes-1][0:max_nodes-1];
+    real level[0:max_nodes-1];
+    real phase[0:max_nodes-1];
+    real next_level[0:max_nodes-1];
+    real next_phase[0:max_nodes-1];
+    int last_node;
+    localparam int max_passes = 100;
+
     bit ready = 0;
 
     // parameter file
@@ -103,6 +118,17 @@ module vga_model #(
         return 0;
     endfunction
 
+    // Two nodes with no wiring between them have no line
+    function automatic real lookup_or_zero(input string name);
+        for (int k = 0; k < file_names.size(); k++) begin
+            if (file_names[k] == name) begin
+                file_used[k] = 1;
+                return file_values[k];
+            end
+        end
+        return 0;
+    endfunction
+
     task automatic load_params(input string path);
         read_file(path);
         temp_c = lookup("temp_c");
@@ -135,6 +161,13 @@ module vga_model #(
             pair_cw[k] = lookup($sformatf("pair_cw_%0d", k));
             cell_cw[k] = lookup($sformatf("cell_cw_%0d", k));
             cells[k] = lookup($sformatf("cells_%0d", k));
+        end
+        last_node = 2 * stages + 4;
+        for (int first = 0; first < last_node; first++) begin
+            for (int second = first + 1; second <= last_node; second++) begin
+                couple[first][second] = lookup_or_zero($sformatf("couple_%0d_%0d", first, second));
+                couple[second][first] = couple[first][second];
+            end
         end
         // A name that nothing reads is a typo or a file for another model
         for (int k = 0; k < file_names.size(); k++)
@@ -188,8 +221,16 @@ module vga_model #(
         return cells[k] * (ctrl_c_gs + ctrl_c_gd * (1.0 + ctrl_gain(v_gate)));
     endfunction
 
+    // Wiring from a node to the others, with the others held still
+    function automatic real wire_c(input int node);
+        real c;
+        c = 0;
+        for (int other = 0; other <= last_node; other++) c += couple[node][other];
+        return c;
+    endfunction
+
     function automatic real pair_node_c(input int k, input real v_gate);
-        return pair_cp[k] + pair_cw[k] + cell_input_c(k, v_gate);
+        return pair_cp[k] + pair_cw[k] + wire_c(2 * k + 1) + cell_input_c(k, v_gate);
     endfunction
 
     function automatic real cell_g(input int k, input real v_gate);
@@ -205,9 +246,68 @@ module vga_model #(
     endfunction
 
     function automatic real cell_own_c(input int k);
-        if (k == 0) return cells[0] * in_c_out + cell_cw[0];
-        if (k == stages + 1) return cells[k] * out_c_out + cell_cw[k] + load_c;
-        return cells[k] * ctrl_c_out + cell_cw[k];
+        real wiring;
+        wiring = cell_cw[k] + wire_c(2 * k + 2);
+        if (k == 0) return cells[0] * in_c_out + wiring;
+        if (k == stages + 1) return cells[k] * out_c_out + wiring + load_c;
+        return cells[k] * ctrl_c_out + wiring;
+    endfunction
+
+    // small-signal gain
+
+    // Miller theorem on the wiring. Against a node at r exp(j phi) times this
+    // one, a coupling C draws j omega C (1 - r cos phi) + omega C r sin phi, so
+    // the other node takes C r cos phi off what wire_c counts and adds a
+    // conductance.
+    function automatic real coupled_c(input int node);
+        real c;
+        c = 0;
+        for (int other = 0; other <= last_node; other++)
+            if (couple[node][other] != 0)
+                c -= couple[node][other] * level[other] / level[node] * $cos(phase[other] - phase[node]);
+        return c;
+    endfunction
+
+    function automatic real coupled_g(input int node, input real omega);
+        real g;
+        g = 0;
+        for (int other = 0; other <= last_node; other++)
+            if (couple[node][other] != 0)
+                g += omega * couple[node][other] * level[other] / level[node] * $sin(phase[other] - phase[node]);
+        return g;
+    endfunction
+
+    // The levels set the Miller shares and the shares the levels, so we repeat
+    // whole passes until the output settles. The first pass, with every node
+    // alike, leaves the couplings out. It need not settle when the wiring feeds
+    // back more signal than it takes.
+    function automatic void reset_levels();
+        for (int node = 0; node <= last_node; node++) begin
+            level[node] = 1.0;
+            phase[node] = 0;
+            next_level[node] = 1.0;
+            next_phase[node] = 0;
+        end
+    endfunction
+
+    function automatic bit settled(input int pass);
+        real change;
+        change = next_level[last_node] / level[last_node] - 1.0;
+        for (int node = 0; node <= last_node; node++) begin
+            level[node] = next_level[node];
+            phase[node] = next_phase[node];
+        end
+        if (pass > 0 && change < 1e-9 && change > -1e-9) return 1;
+        if (pass == max_passes - 1) $fatal(1, "vga_model: the wiring's feedback does not settle");
+        return 0;
+    endfunction
+
+    function automatic real pair_node_g(input int k, input real omega);
+        return 1.0 / pair_r[k] + coupled_g(2 * k + 1, omega);
+    endfunction
+
+    function automatic real pair_node_b(input int k, input real v_gate, input real omega);
+        return omega * (pair_node_c(k, v_gate) + coupled_c(2 * k + 1));
     endfunction
 
     // Admittance that pair k presents to the cell before it, a series capacitor
@@ -218,8 +318,8 @@ module vga_model #(
         real node_b;
         real node_g;
         series_b = omega * pair_c[k];
-        node_b = omega * pair_node_c(k, v_gate);
-        node_g = 1.0 / pair_r[k];
+        node_b = pair_node_b(k, v_gate, omega);
+        node_g = pair_node_g(k, omega);
         return series_b * series_b * node_g / (node_g * node_g + (node_b + series_b) * (node_b + series_b));
     endfunction
 
@@ -228,37 +328,39 @@ module vga_model #(
         real node_b;
         real node_g;
         series_b = omega * pair_c[k];
-        node_b = omega * pair_node_c(k, v_gate);
-        node_g = 1.0 / pair_r[k];
+        node_b = pair_node_b(k, v_gate, omega);
+        node_g = pair_node_g(k, omega);
         return series_b * (node_g * node_g + node_b * node_b + node_b * series_b)
             / (node_g * node_g + (node_b + series_b) * (node_b + series_b));
     endfunction
 
-    // small-signal gain
-
     function automatic real gain_db(input real v_ctrl, input real freq);
         real omega;
-        real total;
         real g;
         real b;
-        real c;
         omega = 2.0 * pi * freq;
-        total = 1.0;
-        for (int k = 0; k <= stages + 1; k++) begin
-            // coupling highpass into the cell's input node
-            c = pair_c[k] + pair_node_c(k, v_ctrl);
-            total = total * omega * pair_c[k] / $sqrt(1.0 / (pair_r[k] * pair_r[k]) + omega * omega * c * c);
+        reset_levels();
+        for (int pass = 0; pass < max_passes; pass++) begin
+            for (int k = 0; k <= stages + 1; k++) begin
+                // coupling highpass j omega C_pair / (G + j omega C_pair + j B_node) into the cell's input node
+                g = pair_node_g(k, omega);
+                b = omega * pair_c[k] + pair_node_b(k, v_ctrl, omega);
+                next_level[2 * k + 1] = next_level[2 * k] * omega * pair_c[k] / $sqrt(g * g + b * b);
+                next_phase[2 * k + 1] = next_phase[2 * k] + pi / 2.0 - $atan2(b, g);
 
-            // cell into its own output admittance and the next pair
-            g = cell_g(k, v_ctrl);
-            b = omega * cell_own_c(k);
-            if (k <= stages) begin
-                g = g + pair_load_g(k + 1, v_ctrl, omega);
-                b = b + pair_load_b(k + 1, v_ctrl, omega);
+                // cell into its own output admittance and the next pair
+                g = cell_g(k, v_ctrl) + coupled_g(2 * k + 2, omega);
+                b = omega * (cell_own_c(k) + coupled_c(2 * k + 2));
+                if (k <= stages) begin
+                    g = g + pair_load_g(k + 1, v_ctrl, omega);
+                    b = b + pair_load_b(k + 1, v_ctrl, omega);
+                end
+                next_level[2 * k + 2] = next_level[2 * k + 1] * cell_gm(k) / $sqrt(g * g + b * b);
+                next_phase[2 * k + 2] = next_phase[2 * k + 1] - $atan2(b, g);
             end
-            total = total * cell_gm(k) / $sqrt(g * g + b * b);
+            if (settled(pass)) break;
         end
-        return 20.0 * $log10(total);
+        return 20.0 * $log10(level[last_node]);
     endfunction
 
     // transient
@@ -269,7 +371,24 @@ module vga_model #(
     real cell_gain[0:max_stages+1];
     real cell_decay[0:max_stages+1];
     real cell_state[0:max_stages+1];
+    int tie_count[0:max_nodes-1];
+    int tie_node[0:max_nodes-1][0:max_nodes-1];
+    real tie[0:max_nodes-1][0:max_nodes-1];
+    real node_v[0:max_nodes-1];
+    real node_change[0:max_nodes-1];
     real coefficient_vctrl;
+
+    // each coupling's share of its node's capacitance
+    function automatic void set_ties(input int node, input real total_c);
+        tie_count[node] = 0;
+        for (int other = 0; other <= last_node; other++) begin
+            if (couple[node][other] != 0 && total_c > 0) begin
+                tie_node[node][tie_count[node]] = other;
+                tie[node][tie_count[node]] = couple[node][other] / total_c;
+                tie_count[node]++;
+            end
+        end
+    endfunction
 
     // Well above the highpass the next pair loads a cell with its resistor
     // scaled by the capacitive share squared, in parallel with the series
@@ -283,9 +402,11 @@ module vga_model #(
         real step_s;
         step_s = step_ns * 1e-9;
         for (int k = 0; k <= stages + 1; k++) begin
-            node = pair_node_c(k, v_ctrl);
-            pair_share[k] = pair_c[k] / (pair_c[k] + node);
-            pair_decay[k] = $exp(-step_s / (pair_r[k] * (pair_c[k] + node)));
+            total_c = pair_c[k] + pair_node_c(k, v_ctrl);
+            if (total_c <= 0) $fatal(1, "vga_model: node %0d has no capacitance", 2 * k + 1);
+            pair_share[k] = pair_c[k] / total_c;
+            pair_decay[k] = $exp(-step_s / (pair_r[k] * total_c));
+            set_ties(2 * k + 1, total_c);
         end
         for (int k = 0; k <= stages + 1; k++) begin
             g = cell_g(k, v_ctrl);
@@ -297,30 +418,43 @@ module vga_model #(
                 g = g + share * share / pair_r[k + 1];
                 c = c + pair_c[k + 1] * node / total_c;
             end
+            if (c < 0) $fatal(1, "vga_model: node %0d has negative capacitance", 2 * k + 2);
             cell_gain[k] = cell_gm(k) / g;
             cell_decay[k] = $exp(-step_s * g / c);
+            set_ties(2 * k + 2, c);
         end
         coefficient_vctrl = v_ctrl;
     endtask
 
-    // Each pair is its divided input less a lowpass of it, and each cell a
-    // gain into one pole, with the soft limit ahead of C6's pole.
-    task automatic advance();
-        real signal;
-        real drive;
-        if (vctrl != coefficient_vctrl) update_coefficients(vctrl);
-        signal = vin;
-        for (int k = 0; k <= stages + 1; k++) begin
-            drive = pair_share[k] * signal;
-            pair_state[k] = drive + (pair_state[k] - drive) * pair_decay[k];
-            signal = drive - pair_state[k];
+    function automatic void set_node(input int node, input real value);
+        node_change[node] = value - node_v[node];
+        node_v[node] = value;
+    endfunction
 
-            drive = cell_gain[k] * signal;
+    // Each pair node follows the capacitance-weighted mean of the nodes that
+    // it is tied to, less a lowpass of it. Each cell is a gain into one pole,
+    // with the soft limit ahead of C6's pole, plus the steps that the wiring
+    // couples in. Nodes further on couple in with their last step's values.
+    task automatic advance();
+        real drive;
+        int node;
+        if (vctrl != coefficient_vctrl) update_coefficients(vctrl);
+        set_node(0, vin);
+        for (int k = 0; k <= stages + 1; k++) begin
+            node = 2 * k + 1;
+            drive = pair_share[k] * node_v[node - 1];
+            for (int j = 0; j < tie_count[node]; j++) drive += tie[node][j] * node_v[tie_node[node][j]];
+            pair_state[k] = drive + (pair_state[k] - drive) * pair_decay[k];
+            set_node(node, drive - pair_state[k]);
+
+            drive = cell_gain[k] * node_v[node];
             if (k == stages + 1) drive = out_limit * $tanh(drive / out_limit);
             cell_state[k] = drive + (cell_state[k] - drive) * cell_decay[k];
-            signal = cell_state[k];
+            for (int j = 0; j < tie_count[node + 1]; j++)
+                cell_state[k] += tie[node + 1][j] * node_change[tie_node[node + 1][j]];
+            set_node(node + 1, cell_state[k]);
         end
-        vout = signal;
+        vout = node_v[last_node];
     endtask
 
     initial begin
@@ -330,6 +464,11 @@ module vga_model #(
         for (int k = 0; k <= max_stages + 1; k++) begin
             pair_c[k] = 0; pair_r[k] = 0; pair_cp[k] = 0; pair_cw[k] = 0;
             cell_cw[k] = 0; cells[k] = 0; pair_state[k] = 0; cell_state[k] = 0;
+        end
+        for (int first = 0; first < max_nodes; first++) begin
+            node_v[first] = 0;
+            node_change[first] = 0;
+            for (int second = 0; second < max_nodes; second++) couple[first][second] = 0;
         end
         if (!$value$plusargs("vga_params=%s", path)) $fatal(1, "vga_model: no +vga_params=FILE");
         load_params(path);

@@ -228,8 +228,18 @@ def test_chain_of_the_core():
     assert [stage["reference"] for stage in chain] == [0, 1, 2]
     assert chain[0]["side"] == "72.9u" and chain[0]["length"] == "2470.6u"
     assert chain[1]["side"] == "36.5u" and chain[1]["length"] == "308.8u"
-    assert chain[1]["pair_wire"] == pytest.approx(8e-15)
-    assert chain[1]["cell_wire"] == pytest.approx(2e-15)
+    assert model_bench.chain_nodes(chain) == [
+        ("inp", "inn"), ("g1p", "g1n"), ("o1p", "o1n"), ("g2p", "g2n"), ("o2p", "o2n"),
+        ("g3p", "g3n"), ("outp", "outn")]
+
+
+def test_wire_estimates_of_the_schematic_core():
+    chain = model_bench.parse_core(CORE, CELLS)
+    ground, coupling = model_bench.wire_loads(CORE, model_bench.chain_nodes(chain))
+    assert ground[3] == pytest.approx(8e-15)
+    assert ground[4] == pytest.approx(2e-15)
+    assert sum(ground) == pytest.approx(10e-15)
+    assert coupling == {}
 
 
 def test_chain_must_reach_the_outputs():
@@ -270,7 +280,7 @@ for _index in range(6):
                    f"pair_cw_{_index}": 0, f"cell_cw_{_index}": 0, f"cells_{_index}": 1})
 
 
-def run_model(tmp_path, params, volts, extra_line=None):
+def run_model(tmp_path, params, volts, extra_line=None, freq=1e6, sine_vctrl=None):
     assert shutil.which("iverilog"), "iverilog is needed for the model tests"
     lines = [f"{name} {value!r}" for name, value in params.items()]
     if extra_line:
@@ -280,13 +290,18 @@ def run_model(tmp_path, params, volts, extra_line=None):
     binary = tmp_path / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "model", "vga_model.sv"),
                     os.path.join(ROOT, "model", "vga_model_gain_tb.sv")], check=True, capture_output=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+vga_params={tmp_path / 'params.txt'}",
-                             f"+points={tmp_path / 'points.txt'}", f"+out={tmp_path / 'gain.txt'}"],
-                            capture_output=True, text=True)
+    command = ["vvp", "-n", str(binary), f"+vga_params={tmp_path / 'params.txt'}",
+               f"+points={tmp_path / 'points.txt'}", f"+out={tmp_path / 'gain.txt'}", f"+freq={freq}"]
+    if sine_vctrl is not None:
+        command.append(f"+sine_vctrl={sine_vctrl}")
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout:
         return None
     data = np.loadtxt(tmp_path / "gain.txt", skiprows=1, ndmin=2)
-    return data[:, 1]
+    if sine_vctrl is None:
+        return data[:, 1]
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return float(printed["sine_gain_db"]), float(printed["function_gain_db"])
 
 
 def test_model_gain_follows_its_equations(tmp_path):
@@ -304,6 +319,40 @@ def test_model_counts_parallel_cells_and_the_coupling_share(tmp_path):
     assert gains == pytest.approx([40.0 + 4 * 20 * math.log10(2.0) - 20 * math.log10(2.0)], abs=1e-3)
 
 
+# With C1 at 20 dB and the first controlled cell at 6 dB, node 2 (C1's output) is at 10 and
+# node 4 at 20. A 1 pF pair into node 5 and 1 pF of wiring from node 2 to node 5 divide
+# between the two, so node 5 sits at 15.
+
+def test_model_wiring_in_phase_divides_between_the_nodes(tmp_path):
+    params = dict(SIMPLE, pair_c_2=1e-12, couple_2_5=1e-12)
+    gains = run_model(tmp_path, params, [0.3], freq=1e3)
+    base = 40.0 + 4 * 20 * math.log10(2.0)
+    assert gains == pytest.approx([base + 20 * math.log10(15 / 20)], abs=2e-3)
+
+
+def test_model_wiring_against_the_phase_pulls_the_other_way(tmp_path):
+    # 0.5 pF from each half of node 2 to the other half of node 5: 1 pF to ground on both and -0.5 pF coupling
+    params = dict(SIMPLE, pair_c_2=1e-12, pair_cw_2=1e-12, cell_cw_0=1e-12, couple_2_5=-0.5e-12)
+    gains = run_model(tmp_path, params, [0.3], freq=1e3)
+    base = 40.0 + 4 * 20 * math.log10(2.0)
+    assert gains == pytest.approx([base + 20 * math.log10(10 / 20)], abs=2e-3)
+
+
+def test_model_transient_carries_the_wiring(tmp_path):
+    # Node 2 needs capacitance of its own, since the 1 pF to node 5 (at 1.5 times its level)
+    # alone would make it negative. C1's pole is then near 30 MHz.
+    params = dict(SIMPLE, pair_c_2=1e-12, cell_cw_0=1e-12, couple_2_5=1e-12)
+    sine, function = run_model(tmp_path, params, [0.3], sine_vctrl=0.3)
+    base = 40.0 + 4 * 20 * math.log10(2.0)
+    assert function == pytest.approx(base + 20 * math.log10(15 / 20), abs=0.03)
+    assert sine == pytest.approx(function, abs=0.01)
+
+
+def test_model_rejects_wiring_between_unknown_nodes(tmp_path):
+    assert run_model(tmp_path, SIMPLE, [0.3], extra_line="couple_2_99 1e-15") is None
+    assert run_model(tmp_path, SIMPLE, [0.3], extra_line="couple_5_2 1e-15") is None
+
+
 def test_model_stops_on_a_missing_parameter(tmp_path):
     params = dict(SIMPLE)
     del params["bridge_n"]
@@ -315,19 +364,85 @@ def test_model_stops_on_a_garbled_or_unknown_line(tmp_path):
     assert run_model(tmp_path, SIMPLE, [1.0], extra_line="bridge_gain 2.0") is None
 
 
-def test_extracted_wire_counts_each_side():
-    text = """
-.subckt vga_core inp inn vss
+# wiring of an extracted core, per half circuit
+
+NODES = [("inp", "inn"), ("g1p", "g1n"), ("o1p", "o1n")]
+EXTRACTED = """
+.subckt vga_core inp inn o1p o1n vdd vss
 X1 a b vss rhigh w=0.5u l=10u
-C1 g2p vss 2f
-C2 g2p g2n 1f
-C3 0 g2n 0.5f
+X2 inp inn vss rhigh w=0.5u l=10u
+C1 g1p vss 2f
+C2 g1p g1n 1f
+C3 0 g1n 0.5f
+C4 g1p o1p 3f
+C5 o1p g1n 4f
+C6 o1n vdd 6f
+C7 a b 9f
+C8 inp o1n 0.8f
 .ends
 """
-    wire = model_bench.extracted_wire(text)
-    assert wire["g2p"] == pytest.approx(3e-15)
-    assert wire["g2n"] == pytest.approx(1.5e-15)
-    assert "vss" not in wire and "0" not in wire
-    assert model_bench.extracted_wire(".subckt other a b\nR1 a b 1k\n.ends\n") is None
+
+
+def test_wire_to_ground_and_across_the_halves():
+    ground, _ = model_bench.wire_loads(EXTRACTED, NODES)
+    # 2f and 0.5f on one half each, 1f between the halves counted twice, and 4f from o1p to g1n
+    assert ground[1] == pytest.approx((2 + 0.5) / 2 * 1e-15 + 2e-15 + 4e-15)
+    assert ground[2] == pytest.approx(6e-15 / 2 + 4e-15 + 0.8e-15)
+    assert ground[0] == pytest.approx(0.8e-15)
+
+
+def test_wire_coupling_takes_the_phase_of_each_half():
+    _, coupling = model_bench.wire_loads(EXTRACTED, NODES)
+    # 3f from g1p to o1p couples in phase, 4f from g1n to o1p against it
+    assert coupling[(1, 2)] == pytest.approx((3 - 4) / 2 * 1e-15)
+    assert coupling[(0, 2)] == pytest.approx(-0.4e-15)
+    assert set(coupling) == {(0, 2), (1, 2)}
+    swapped = EXTRACTED.replace("C5 o1p g1n 4f", "C5 g1n o1p 4f").replace("C4 g1p o1p 3f", "C4 o1p g1p 3f")
+    assert model_bench.wire_loads(swapped, NODES)[1][(1, 2)] == pytest.approx(-0.5e-15)
+
+
+def test_wire_needs_a_core_with_every_node_and_numbers():
+    assert model_bench.wire_loads(".subckt other a b\nR1 a b 1k\n.ends\n", NODES) is None
     with pytest.raises(BenchError):
-        model_bench.extracted_wire(text.replace("C2 g2p g2n 1f", "C2 g2p g2n wide"))
+        model_bench.wire_loads(EXTRACTED, NODES + [("g2p", "g2n")])
+    with pytest.raises(BenchError):
+        model_bench.wire_loads(EXTRACTED.replace("C2 g1p g1n 1f", "C2 g1p g1n wide"), NODES)
+
+
+# device model of the blocks against the core's
+
+CORE_DEVICES = """.subckt vga_cell_in inp inn outp outn vdd vss
+XM1 outn inp tail vss sg13_lv_nmos w=80u l=0.5u ng=16 ; gain
+XR1 vdd outn vss rppd w=2u l=123.4u
+.ends vga_cell_in
+.subckt vga_core inp inn vss
+X1 a b c vss sg13_lv_nmos w=5u l=0.5u pre_layout=0
+X2 a b c vss sg13_lv_pmos w=5u l=0.5u pre_layout=0
+C1 a vss 1f
+.ends vga_core
+"""
+
+
+def test_core_pre_layout_read_from_the_core():
+    assert model_bench.core_pre_layout(CORE_DEVICES) == "0"
+    schematic = CORE_DEVICES.replace(" pre_layout=0", "")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.core_pre_layout(schematic)
+    assert model_bench.core_pre_layout(".subckt vga_core a\nXK a b vga_coupling\n.ends vga_core\n") is None
+    assert model_bench.core_pre_layout(".subckt other a\n.ends other\n") is None
+
+
+def test_core_pre_layout_disagreement_fails_in_both_orders():
+    for first, second in (("0", "1"), ("1", "0")):
+        text = CORE_DEVICES.replace("w=5u l=0.5u pre_layout=0\nX2", f"w=5u l=0.5u pre_layout={first}\nX2", 1)
+        text = text.replace("sg13_lv_pmos w=5u l=0.5u pre_layout=0", f"sg13_lv_pmos w=5u l=0.5u pre_layout={second}")
+        with pytest.raises(model_bench.BenchError):
+            model_bench.core_pre_layout(text)
+
+
+def test_with_pre_layout_sets_only_transistors_at_the_default():
+    out = model_bench.with_pre_layout(CORE_DEVICES, "0")
+    cell = [line for line in out.splitlines() if line.startswith("XM1")][0]
+    assert cell.split(";")[0].split()[-1] == "pre_layout=0" and cell.endswith("; gain")
+    assert "XR1 vdd outn vss rppd w=2u l=123.4u" in out
+    assert out.count("pre_layout=0") == 3

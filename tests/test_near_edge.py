@@ -24,15 +24,28 @@ def db(ratio):
 
 # tone placement
 
+FALLING = [46.1, 42.8, 39.2, 35.4, 31.5, 27.5, 23.4, 19.2]
+ABOVE_UPPER, BELOW_UPPER = UPPER * 10 ** (1.5 / 20), UPPER / 10 ** (1.5 / 20)
+ABOVE_LOWER, BELOW_LOWER = LOWER * 10 ** (1.5 / 20), LOWER / 10 ** (1.5 / 20)
+EXPECTED = [ABOVE_UPPER, BELOW_UPPER] * 2 + [ABOVE_LOWER, BELOW_LOWER] * 2
+RIGHT = [0, 1, 0, 1, 1, 0, 1, 0]
+
+
 def test_targets_sit_one_and_a_half_db_either_side_of_each_edge():
-    targets = near_edge.step_targets()
-    assert len(targets) == 8
-    assert targets[0] == pytest.approx(95.31, abs=0.01)
-    assert targets[3] == pytest.approx(268.61, abs=0.01)
-    offsets = [db(targets[k] / edge) for k, edge in enumerate([LOWER, LOWER, UPPER, UPPER])]
-    assert offsets == pytest.approx([-1.5, 1.5, -1.5, 1.5], abs=1e-9)
-    assert targets[4:] == targets[:4]
-    assert targets[0] < LOWER < targets[1] < targets[2] < UPPER < targets[3]
+    targets = near_edge.step_targets(FALLING)
+    assert targets == pytest.approx(EXPECTED, rel=1e-12)
+    assert targets[7] == pytest.approx(95.31, abs=0.01)
+    assert targets[0] == pytest.approx(268.61, abs=0.01)
+    offsets = [db(targets[k] / edge) for k, edge in enumerate([UPPER] * 4 + [LOWER] * 4)]
+    assert offsets == pytest.approx([1.5, -1.5] * 4, abs=1e-9)
+
+
+def test_the_upper_edge_goes_to_the_steps_with_most_gain_in_both_orders():
+    rising = near_edge.step_targets(FALLING[::-1])
+    assert rising == pytest.approx(EXPECTED[::-1], rel=1e-12)
+    shuffled = [FALLING[k] for k in (3, 7, 0, 5, 1, 6, 2, 4)]
+    targets = near_edge.step_targets(shuffled)
+    assert targets == pytest.approx([EXPECTED[k] for k in (3, 7, 0, 5, 1, 6, 2, 4)], rel=1e-12)
 
 
 def test_tones_from_known_gains():
@@ -56,17 +69,6 @@ def test_a_lower_gain_gets_a_larger_tone_in_both_orders():
     assert falling[1] == pytest.approx(2 * falling[0], rel=1e-9)
 
 
-def test_correction_moves_the_tone_towards_its_target():
-    tones = [1e-3] * 8
-    levels = [150, 170, 160, 80, 150, 170, 160, 320]
-    corrected = near_edge.correct_tones(tones, levels, [160] * 8)
-    assert corrected[0] == pytest.approx(1e-3 * 160 / 150)
-    assert corrected[1] == pytest.approx(1e-3 * 160 / 170)
-    assert corrected[2] == pytest.approx(1e-3)
-    assert corrected[3] == pytest.approx(2e-3)
-    assert corrected[7] == pytest.approx(0.5e-3)
-
-
 @pytest.mark.parametrize("gains", [
     [40] * 7,
     [40] * 7 + [float("nan")],
@@ -75,16 +77,103 @@ def test_correction_moves_the_tone_towards_its_target():
 ])
 def test_garbled_gains_fail(gains):
     with pytest.raises(BenchError):
-        near_edge.place_tones(gains, near_edge.step_targets())
-
-
-@pytest.mark.parametrize("levels", [[160] * 7, [160] * 7 + [0], [160] * 7 + [-5], [160] * 7 + [float("inf")]])
-def test_garbled_levels_fail_the_correction(levels):
+        near_edge.place_tones(gains, [160.0] * 8)
     with pytest.raises(BenchError):
-        near_edge.correct_tones([1e-3] * 8, levels, [160] * 8)
+        near_edge.step_targets(gains)
+
+
+def test_first_correction_scales_by_target_over_level():
+    assert near_edge.next_tone([(1e-3, 150.0)], 160.0) == pytest.approx(1e-3 * 160 / 150)
+    assert near_edge.next_tone([(1e-3, 80.0)], 160.0) == pytest.approx(2e-3)
+    assert near_edge.next_tone([(1e-3, 320.0)], 160.0) == pytest.approx(0.5e-3)
+
+
+def test_later_corrections_follow_the_measured_slope():
+    # 6 dB more tone gave 3 dB more level, so 1 dB short needs 2 dB more tone
+    history = [(1e-3, 100.0), (2e-3, 100.0 * 2 ** 0.5)]
+    target = history[-1][1] * 10 ** (1 / 20)
+    assert db(near_edge.next_tone(history, target) / 2e-3) == pytest.approx(2.0, abs=1e-9)
+    above = history[-1][1] / 10 ** (1 / 20)
+    assert db(near_edge.next_tone(history, above) / 2e-3) == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_a_level_that_falls_with_more_tone_takes_the_least_slope():
+    history = [(1e-3, 150.0), (2e-3, 140.0)]
+    assert near_edge.next_tone(history, 150.0) == pytest.approx(2e-3 * (150 / 140) ** 4)
+
+
+@pytest.mark.parametrize("history", [[], [(1e-3, 0.0)], [(1e-3, float("nan"))], [(-1e-3, 100.0)], [(1e-3, "garbled")]])
+def test_a_garbled_check_fails_the_correction(history):
+    with pytest.raises(BenchError):
+        near_edge.next_tone(history, 160.0)
+
+
+def compressing(ceiling_mvpp, gain_db=20.0):
+    """Levels of a stage whose output saturates softly at ceiling_mvpp."""
+    def levels(root, folder, supply, tones, number):
+        seen.append(sorted(tones))
+        return {k: ceiling_mvpp * math.tanh(tone * 1e3 * 10 ** (gain_db / 20) / ceiling_mvpp)
+                for k, tone in tones.items()}
+    seen = []
+    return levels, seen
+
+
+def test_settling_reaches_a_compressed_target_and_checks_only_the_steps_left(monkeypatch):
+    levels, seen = compressing(160.0)
+    monkeypatch.setattr(near_edge, "step_levels", levels)
+    targets = [95.0, 100.0, 120.0, 130.0, 1.0, 2.0, 3.0, 4.0]
+    first = near_edge.place_tones([20.0] * 8, targets)
+    tones, checks = near_edge.settle_tones(ROOT, "", SUPPLY, first, targets)
+    for tone, target in zip(tones, targets):
+        level = 160.0 * math.tanh(tone * 1e4 / 160.0)
+        assert abs(db(level / target)) <= near_edge.CHECK_TOLERANCE_DB
+    assert seen[0] == list(range(8))
+    assert all(k < 4 for k in seen[-1])
+    assert checks[4:] == [1] * 4
+    assert max(checks) <= near_edge.CHECK_ROUNDS
+
+
+def test_a_target_beyond_saturation_fails_before_the_whole_circuit_runs(monkeypatch):
+    levels, seen = compressing(160.0)
+    monkeypatch.setattr(near_edge, "step_levels", levels)
+    targets = [95.0] * 7 + [268.6]
+    with pytest.raises(BenchError, match="step 7"):
+        near_edge.settle_tones(ROOT, "", SUPPLY, near_edge.place_tones([20.0] * 8, targets), targets)
+    assert len(seen) == near_edge.CHECK_ROUNDS
+
+
+@pytest.mark.parametrize("answers, kept", [
+    ([200.0, 190.0, 185.0], 0),
+    ([150.0, 145.0, 157.0], 3),
+])
+def test_settling_keeps_the_nearest_checked_tone_in_both_orders(monkeypatch, answers, kept):
+    # Step 0 never comes within the check tolerance, and every other step does at once
+    seen = {0: []}
+    answers = iter(answers)
+
+    def levels(root, folder, supply, tones, number):
+        seen[0].append(tones[0])
+        if number == 0:
+            return {k: 155.0 if k == 0 else 160.0 for k in tones}
+        return {0: next(answers)}
+
+    monkeypatch.setattr(near_edge, "step_levels", levels)
+    tones, checks = near_edge.settle_tones(ROOT, "", SUPPLY, [1e-3] * 8, [160.0] * 8)
+    assert tones[0] == seen[0][kept]
+    assert tones[1:] == [1e-3] * 7
+    assert checks == [near_edge.CHECK_ROUNDS] + [1] * 7
+
+
+def test_a_check_that_drops_a_step_fails(monkeypatch):
+    monkeypatch.setattr(near_edge, "step_levels", lambda root, folder, supply, tones, number:
+                        {k: 160.0 for k in tones if k != 3})
+    with pytest.raises(BenchError):
+        near_edge.settle_tones(ROOT, "", SUPPLY, [1e-3] * 8, [160.0] * 8)
 
 
 # edge margin and decisions
+
+SIDES = [BELOW_LOWER, ABOVE_LOWER, BELOW_UPPER, ABOVE_UPPER] * 2
 
 @pytest.mark.parametrize("level, margin", [
     (100.0, db(100 / LOWER)),
@@ -112,7 +201,7 @@ def test_a_bad_level_has_no_margin(level):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_decisions_count_bits_against_the_side(reverse):
-    levels = near_edge.step_targets()
+    levels = list(SIDES)
     right = [0, 1, 1, 0, 0, 1, 1, 0]
     bits = [0, 1, 0, 0, 1, 1, 1, 1]
     if reverse:
@@ -122,13 +211,13 @@ def test_decisions_count_bits_against_the_side(reverse):
 
 
 def test_a_stuck_comparator_misses_the_inside_steps():
-    levels = near_edge.step_targets()
+    levels = list(SIDES)
     assert near_edge.wrong_decisions(levels, [0] * 8, list(range(8)), 8) == 4
     assert near_edge.wrong_decisions(levels, [1] * 8, list(range(8)), 8) == 4
 
 
 def test_steps_not_judged_count_as_wrong():
-    levels = near_edge.step_targets()
+    levels = list(SIDES)
     bits = [0, 1, 1, 0, 0, 1, None, None]
     assert near_edge.wrong_decisions(levels, bits, list(range(6)), 6) == 2
     assert near_edge.wrong_decisions(levels, bits, list(range(6)), 0) == 8
@@ -141,7 +230,7 @@ def test_steps_not_judged_count_as_wrong():
 ])
 def test_judging_without_a_level_or_bit_fails(judged, bits):
     with pytest.raises(BenchError):
-        near_edge.wrong_decisions(near_edge.step_targets(), bits, judged, len(judged))
+        near_edge.wrong_decisions(SIDES, bits, judged, len(judged))
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -227,7 +316,7 @@ def test_a_check_table_without_its_vector_fails(tmp_path, monkeypatch):
     tables[5] = {"time": time}
     monkeypatch.setattr(near_edge, "_run", lambda *args: tables)
     with pytest.raises(BenchError):
-        near_edge.step_levels(ROOT, str(tmp_path), SUPPLY, [1e-3] * 8, 0)
+        near_edge.step_levels(ROOT, str(tmp_path), SUPPLY, {k: 1e-3 for k in range(8)}, 0)
 
 
 def test_check_levels_from_known_sines(tmp_path, monkeypatch):
@@ -235,8 +324,25 @@ def test_check_levels_from_known_sines(tmp_path, monkeypatch):
     amplitudes = [0.05 * (k + 1) for k in range(8)]
     tables = [{"time": time, "vout": a * np.sin(2 * math.pi * 1e6 * time + k)} for k, a in enumerate(amplitudes)]
     monkeypatch.setattr(near_edge, "_run", lambda *args: tables)
-    levels = near_edge.step_levels(ROOT, str(tmp_path), SUPPLY, [1e-3] * 8, 0)
-    assert levels == pytest.approx([2e3 * a for a in amplitudes], rel=1e-3)
+    levels = near_edge.step_levels(ROOT, str(tmp_path), SUPPLY, {k: 1e-3 for k in range(8)}, 0)
+    assert [levels[k] for k in range(8)] == pytest.approx([2e3 * a for a in amplitudes], rel=1e-3)
+
+
+def test_a_check_of_some_steps_holds_only_their_taps(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run(root, folder, name, control, tables):
+        seen["control"], seen["tables"] = control, tables
+        time = np.arange(0, 6e-6 + 1e-9, 1e-8)
+        return [{"time": time, "vout": (0.05 + 0.1 * n) * np.sin(2 * math.pi * 1e6 * time)} for n in range(len(tables))]
+
+    monkeypatch.setattr(near_edge, "_run", fake_run)
+    levels = near_edge.step_levels(ROOT, str(tmp_path), SUPPLY, {6: 4e-3, 2: 1e-3}, 3)
+    assert seen["tables"] == ["near_edge_check3_step2.txt", "near_edge_check3_step6.txt"]
+    assert levels == pytest.approx({2: 100.0, 6: 300.0}, rel=1e-3)
+    taps = [line for line in seen["control"] if line.startswith("alter vtap") and not line.endswith("= 0")]
+    assert taps == ["alter vtap2 dc = 1.2", "alter vtap6 dc = 1.2"]
+    assert "alter @vsp[sin] = [ 0 1.000000e-03 1e+06 ]" in seen["control"]
 
 
 # the whole bench on a synthetic run
@@ -260,9 +366,9 @@ def whole_table(levels_mvpp, bits, done=1):
 def run_main(monkeypatch, tmp_path, capsys, levels, bits, done=1):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
-    monkeypatch.setattr(near_edge, "step_gains", lambda *args: [40.0] * 8)
+    monkeypatch.setattr(near_edge, "step_gains", lambda *args: [40.0 - k for k in range(8)])
     monkeypatch.setattr(near_edge, "step_levels", lambda root, folder, supply, tones, number:
-                        [tone * 1e5 for tone in tones])
+                        {k: tone * 1e3 * 10 ** ((40.0 - k) / 20) for k, tone in tones.items()})
     monkeypatch.setattr(near_edge, "whole_run", lambda *args: whole_table(levels, bits, done))
     near_edge.main()
     figures = {}
@@ -273,29 +379,30 @@ def run_main(monkeypatch, tmp_path, capsys, levels, bits, done=1):
 
 
 def test_main_prints_margins_bits_and_no_wrong_decision(monkeypatch, tmp_path, capsys):
-    targets = near_edge.step_targets()
-    figures = run_main(monkeypatch, tmp_path, capsys, targets, [0, 1, 1, 0, 0, 1, 1, 0])
+    figures = run_main(monkeypatch, tmp_path, capsys, EXPECTED, RIGHT)
     assert figures["wrong_decisions"] == 0
     assert figures["steps_judged"] == 8
-    assert figures["tone_step0_mvpp"] == pytest.approx(targets[0] / 100, rel=1e-5)
-    for k, margin in enumerate([-1.5, 1.5, 1.5, -1.5] * 2):
+    assert figures["tone_step0_mvpp"] == pytest.approx(ABOVE_UPPER / 100, rel=1e-5)
+    assert figures["tone_step7_mvpp"] == pytest.approx(BELOW_LOWER / 100 * 10 ** (7 / 20), rel=1e-5)
+    for k, margin in enumerate([-1.5, 1.5] * 2 + [1.5, -1.5] * 2):
         assert figures[f"edge_step{k}_db"] == pytest.approx(margin, abs=0.01)
     assert figures["placement_error_db"] < 0.01
+    assert [figures[f"checks_step{k}"] for k in range(8)] == [1] * 8
 
 
 def test_main_counts_a_stuck_word(monkeypatch, tmp_path, capsys):
-    figures = run_main(monkeypatch, tmp_path, capsys, near_edge.step_targets(), [0] * 8)
-    assert figures["wrong_decisions"] == 4
+    assert run_main(monkeypatch, tmp_path, capsys, EXPECTED, [0] * 8)["wrong_decisions"] == 4
+    assert run_main(monkeypatch, tmp_path, capsys, EXPECTED, [1] * 8)["wrong_decisions"] == 4
 
 
 def test_main_counts_every_step_without_done(monkeypatch, tmp_path, capsys):
-    figures = run_main(monkeypatch, tmp_path, capsys, near_edge.step_targets(), [0, 1, 1, 0, 0, 1, 1, 0], done=0)
+    figures = run_main(monkeypatch, tmp_path, capsys, EXPECTED, RIGHT, done=0)
     assert figures["steps_judged"] == 0
     assert figures["wrong_decisions"] == 8
 
 
 def test_main_fails_when_a_step_misses_its_place(monkeypatch, tmp_path, capsys):
-    levels = near_edge.step_targets()
+    levels = list(EXPECTED)
     levels[2] = levels[2] * 10 ** (-1.0 / 20)
-    with pytest.raises(BenchError):
-        run_main(monkeypatch, tmp_path, capsys, levels, [0, 1, 1, 0, 0, 1, 1, 0])
+    with pytest.raises(BenchError, match="step 2"):
+        run_main(monkeypatch, tmp_path, capsys, levels, RIGHT)
