@@ -20,7 +20,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # Whole circuit at typical: the main job
-whole: build
+whole: build extracted
 	bash scripts/whole.sh
 
 signoff: build
@@ -33,11 +33,11 @@ flow:
 	bash flow/run_flow.sh
 
 # Shortest benches at the crossings of the ranges, outside CI
-crossings:
+crossings: build extracted
 	bash scripts/crossings.sh
 
 # Tone levels of the test steps, from the whole circuit at typical
-tone-levels: build
+tone-levels: build extracted
 	$(PYTHON) scripts/tone_levels.py
 
 # Datasheet curves from the last signoff run

@@ -96,6 +96,12 @@ Interstage rhigh across the cell output
 Miller capacitance of the controlled cells
    The input capacitance of a controlled cell falls from 64 to 40 fF over the sweep, which moves each coupling loss by about 0.08 dB. C_gs and C_gd are fitted from the cell's gain, and the Miller term follows the gain at each vctrl.
 
+Extracted couplings taken to ground
+   On the per-finger extraction the model missed the cascade by 0.57 dB at ss_cold. The bench had added every extracted coupling capacitor to both of its nets as capacitance to ground. A capacitor between the halves of one node counts twice for the differential signal, one across a cell loads like a Miller capacitance, and one between nodes in phase loads less. The MIM bottom plates, first suspected, were already counted. The bench now sorts each capacitor into capacitance to ground per half and couplings between nodes, and the model applies the couplings by their phase.
+
+Device parasitics counted twice
+   On the merged extraction the model fell 0.45 dB below the cascade at the top at ss_cold. The blocks behind the model's parameters used the kit's default pre_layout=1, which adds an allowance for overlap and fringe capacitance, while the extraction sets pre_layout=0 and holds that capacitance itself. Without its wiring the extracted core gives 0.58 dB more gain than the schematic at every vctrl at tt. The block simulations now take the core's own pre_layout setting, and the model agrees within 0.24 dB at ss_cold.
+
 Test steps
 ----------
 
@@ -107,3 +113,6 @@ DAC steps smaller than planned
 
 Reference detector offset under mismatch
    The first mismatch run of the judge bench at tt passed a 95 mVpp tone, 1.5 dB below the lower edge, in one sample of four. Reset stores the detectors' zero-input difference, but the reference detector's gates then sit at base + d and base - d, so a threshold offset delta between its two followers changes its response by the fraction delta/d to first order (d is 16.8 mV at the lower edge). With 2 um2 followers that is about 0.7 dB for each sigma. The four followers are now 8u/4u (32 um2, a quarter of the offset), and the signal detector's coupling capacitors grew from 1.6 to 3.3 pF to keep the path gain with the larger gates.
+
+Near-edge placement beyond saturation
+   The near-edge bench stopped at ss_cold, because it gave the lowest step the target 1.5 dB above the upper edge, and that step saturates near 158 mVpp there. The upper-edge targets now go to the four steps with the most gain, the correction follows the measured slope and checks again only the steps that are still off, and the bench fails before the whole run when a step cannot be placed.

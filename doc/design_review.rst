@@ -117,3 +117,18 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - medium
      - The supply bench runs helvane_vga with test_en low and the clock stopped, so the test path's idle current and the logic cells are in the figure.
      - ``supply_current``.
+   * - 19
+     - On the drawn core the planted C1 load slip (1.6 instead of 16 kOhm) left gain_at_top met, because the slip edited only the cell's netlist and every bench simulates the extraction.
+     - medium
+     - The slip is drawn in the layout script as well, and its fault rebuilds the extraction (``make extracted``). Under it the gain at the top is 27.2 dB at tt.
+     - The ``c1_load_slip`` fault on ``gain_at_top``.
+   * - 20
+     - At ss_cold the lowest step saturates near 158 mVpp at the output (3 dB compressed at 20 mVpp from the source), and the saturation level falls with the step gain, so the limit is at the input. A die whose lowest step has too much gain cannot read above the upper edge there, so at ss_cold the test cannot flag it.
+     - medium
+     - Open. The near-edge bench gives the upper-edge cases to the four steps with the most gain, so every edge is still tested twice on each side at every corner. The input range of the lowest step is listed in signoff/pending.
+     - ``near_edge`` prints each step's target and placed level at every corner.
+   * - 21
+     - The model missed the extracted core by 0.58 dB at ss_cold. Its blocks were simulated with the kit's pre-layout allowance for overlap and fringe capacitance, and the extracted wiring was then added on top, so the device parasitics were counted twice. It had also put every extracted coupling capacitor to ground.
+     - medium
+     - The block simulations take the core's own pre_layout setting, and the couplings are applied by their phase (Miller theorem in the gain, capacitive ties in the transient).
+     - ``model_agreement`` at every corner.
