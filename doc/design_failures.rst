@@ -79,7 +79,7 @@ Clock breakpoints
    Most time points of the whole-circuit run sat at the tester clock's edges. A PULSE source sets four breakpoints a cycle and the step restarts small at each of them, so the 4 MHz clock cost about 37 of the 51 time points of a cycle. The clock is now a smooth source with edges of about 4 ns, which sets no breakpoints. Together with the merged fingers the run takes 5.5 CPU-minutes at tt (20.5 before).
 
 C1 load slip missed on the drawn core
-   The planted C1 load slip edited only the cell's netlist, which no bench simulates once the core is drawn, so gain_at_top stayed met under it. The slip is now drawn in the layout script as well, and the fault rebuilds the extraction (27.2 dB at the top at tt under the fault).
+   The planted C1 load slip edited only the cell's netlist, which no bench simulates once the core is drawn, so gain_at_top stayed met under it. The slip is now drawn in the layout script as well, and the fault rebuilds the extraction (27.5 dB at the top at tt under the fault, on the merged extraction).
 
 Enable-drop reference with the clock running
    The enable-drop bench took its idle reference while the clock ran, so the clock buffer's own current sat in the reference and could hide a test path left on (the figure was an absolute difference). With the smoother clock edges the buffer draws about 0.5 uA more, which showed it. The reference is now taken before the clock starts.

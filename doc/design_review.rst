@@ -120,7 +120,7 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 19
      - On the drawn core the planted C1 load slip (1.6 instead of 16 kOhm) left gain_at_top met, because the slip edited only the cell's netlist and every bench simulates the extraction.
      - medium
-     - The slip is drawn in the layout script as well, and its fault rebuilds the extraction (``make extracted``). Under it the gain at the top is 27.2 dB at tt.
+     - The slip is drawn in the layout script as well, and its fault rebuilds the extraction (``make extracted``). Under it the gain at the top is 27.5 dB at tt.
      - The ``c1_load_slip`` fault on ``gain_at_top``.
    * - 20
      - At ss_cold the lowest step saturates near 158 mVpp at the output (3 dB compressed at 20 mVpp from the source), and the saturation level falls with the step gain, so the limit is at the input. A die whose lowest step has too much gain cannot read above the upper edge there, so at ss_cold the test cannot flag it.

@@ -49,7 +49,15 @@ Judge bench
 
 The bench (benches/judge_bench.py with benches/judge.sp) instantiates vga_core and test_path. The tone and C6's offset enter as differential currents into outp and outn, scaled by the output impedance that an AC analysis finds first, so they see the core's own output impedance with 100 fF and the followers on each output. Each step's level is a least-squares sine fit at 1 MHz to the simulator's own time points over the whole periods before each strobe.
 
-The first run has 33 steps: four levels 1.5 dB either side of each edge at eight tone phases, and one step with a 17 mV differential offset at C6's output. It gives the bits, the currents and, for every edge and phase, the flip level where the comparator's second-stage input crosses zero (a line in level squared through the two steps that bracket the edge). Probe steps then check the worst flip level of each edge with decisions 0.1 dB apart, moving 0.1 dB at a time, at most three times. An edge whose worst flip level is still not bracketed after that prints no judge_edge_error_db, only judge_edge_estimate_db (from the analog values) and judge_edge_undecided, so the row on it is not measured and fails. In a probe step the tone changes from the lower probe to the upper probe one clock after the lower strobe, with the same phase, which leaves 15.5 us for the detector to settle.
+The first run has 33 steps: four levels 1.5 dB either side of each edge at eight tone phases, and one step with a 17 mV differential offset at C6's output. Every step holds one constant tone, as the tester does, and every run starts with a copy of its first step that is never read. At ss_cold the first step after ten rises reads its latch input about 150 mV off (0.37 dB off even with rst held for 8 us ahead of it), while a step that follows another step does not. The run gives the bits, the currents and, for every edge and phase, an estimate of the flip level. The estimate is where the latch input (x3p minus x3n, 5 ns ahead of the strobe) crosses zero, on a line in level squared through the two steps that bracket the edge. We read the latch input rather than the second-stage input because the second stage's 0.6 us pole removes most of the 2 MHz detector ripple. At tt the second-stage input still swings the estimates by +/- 0.15 dB with the tone phase, while the latch input agrees with the decisions to within about 0.1 dB.
+
+Probe steps then find the flip level of the worst phase of each edge by decisions. Each round has two steps for every edge under search, at 0.05 dB below and above a centre, with the tone held at the phase under search for the whole step. The upper decision must follow a lower strobe on the same tone, as in the test. With the lower half at the lower edge's level, the upper flip at ff_hot came out 0.14 dB lower. A flip counts as found when a 0 and a 1 lie at most 0.13 dB apart (0.1 dB plus the scatter of the measured levels), and it is their midpoint. After a round that does not bracket it, the next centre comes from the latch input of the bracket's nearer end and its nearest neighbour, on a line in level squared, with the decision threshold taken from the flips already found on that edge. If a round fails on the same side as the one before, the next pair moves at least twice as far.
+
+The estimates of an edge share most of their error, so once some flips of an edge are found, that edge's other estimates move by the mean difference. If another phase then has the larger error by more than 0.1 dB, it is searched next. The bench stops after four rounds.
+
+Some runs give no flip level. A flip may lie more than 1.5 dB from its edge, which the bits already show as wrong (a stuck comparator, or swapped thresholds), the latch input may not cross zero between the two bit steps, or decisions may fall with level over more than 0.3 dB. Then the bench prints the bits and currents, names the reason on stderr and prints no judge_edge_error_db, so the row on it fails as not measured. A failed simulation or a step whose measured level is more than 0.3 dB from its target ends the run with exit status 1. Decisions that fall with level over a band of 0.3 dB or less count as found, at the end of the band farther from the edge.
+
+The 33-step run takes a looser truncation error (trtol = 20 and a 100 ns largest step) because the bits lie 1.5 dB from the edges and its estimates only place the probes. It has about 30% fewer time points, and the latch input moves by under 0.05 dB. The probe runs keep the default trtol and a 50 ns largest step.
 
 .. list-table::
    :header-rows: 1
@@ -62,9 +70,60 @@ The first run has 33 steps: four levels 1.5 dB either side of each edge at eight
      - worst distance of a flip level from its window edge
    * - lower_edge_error_db, upper_edge_error_db
      - each edge's worst signed error (positive when the flip lies above the edge)
+   * - judge_edge_estimate_db
+     - worst distance of an estimated flip level from its edge, from the latch input alone
    * - flip_interpolation_db
-     - largest difference between a checked flip level and its estimate
+     - largest difference between a flip found by decisions and its estimate
+   * - flips_by_decision, probe_rounds
+     - flip levels found by decisions, and probe runs used
+   * - flip_lower_pNNN_mvpp, flip_upper_pNNN_mvpp
+     - flip level of each edge at each phase, by decisions where found, else the estimate moved by the edge's mean difference
    * - itest_path_ua, idle_path_na
      - test path supply current with ten high, and 25 us after ten falls
    * - mux_leak_na
      - vctrl pin current with ten low
+
+Edge errors at the corners
+--------------------------
+
+The judge bench on the extracted core gave these flip levels (worst phase of each edge, in dB from the edge). The limit on judge_edge_error_db is 1.0 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower edge
+     - Upper edge
+     - judge_edge_error_db
+     - Probe rounds
+   * - tt
+     - +0.04
+     - -0.04
+     - 0.04
+     - 2
+   * - ss_cold
+     - -0.26
+     - -0.15
+     - 0.26
+     - 3
+   * - ss_hot
+     - SS_HOT_LOWER
+     - SS_HOT_UPPER
+     - SS_HOT_ERROR
+     - SS_HOT_ROUNDS
+   * - ff_hot
+     - -0.37
+     - -0.87
+     - 0.87
+     - 1
+
+At ff_hot the upper edge keeps only 0.13 dB to the limit. A short run with the inner nodes saved shows three effects there, against tt:
+
+* The thresholds follow rppd. The lower threshold pair is 33.70 mV apart against 35.55 mV at tt, which moves both edges by -0.46 dB.
+* The reference detector's floating gates droop. refp minus refn loses 6% between the release of rst and the lower strobe and 9% by the upper strobe, a time constant of about 250 us against more than 30 ms at tt. That moves the lower edge by -0.56 dB and the upper edge by -0.84 dB. About 0.2 nA leaves each gate at 85 C, most likely through the off clamps XMS5 to XMS8.
+* The comparator's first stage loses most of its gain. Its outputs sit at 0.86 V, 0.24 V below its gates (the hold nodes, at 1.10 V), so the input pair is nearly out of drain-source voltage and the stage gain falls from 6.4 to 1.25. The latch input then moves 4 mV per dB at the lower edge against 33 mV per dB at tt, so the latch's own offset and kickback count five times as much under mismatch.
+
+The first two add up to -1.0 dB at the lower edge and -1.3 dB at the upper edge. The rest (+0.65 and +0.43 dB) has not been separated. Part of it is the signal coupling's highpass, whose corner moves from 145 to about 245 kHz with bcs rhigh and cap. The flips also move by about +/- 0.15 dB with the tone phase at ff_hot, where the latch input still carries some of the 2 MHz ripple.
+
+At ss_cold the latch input of a step also depends on its place in the run. Levels 0.03 dB apart read 8 mV apart (about 0.1 dB) in two probe runs, so the flips there are good to about 0.1 dB rather than 0.05 dB.
+
