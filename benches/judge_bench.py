@@ -27,17 +27,25 @@ IDLE_WAIT = 25e-6
 IDLE_WINDOW = 5e-6
 MAX_STEP = 50e-9
 
+# The bits lie 1.5 dB from the edges and the estimates only place the probes,
+# so the long first run takes a looser truncation error. It has about 30%
+# fewer time points and moves the latch input by under 0.05 dB. Probes keep
+# the default trtol and a 50 ns step, because they decide the flip levels.
+BITS_MAX_STEP = 100e-9
+BITS_TRTOL = 20
+
 PHASES = 8
 MARGIN_DB = 1.5
 PROBE_DB = 0.1
-MAX_ROUNDS = 3
+MAX_ROUNDS = 4
 OFFSET_V = 17e-3
 LEVEL_TOLERANCE_DB = 0.3
+TIE_DB = 0.1
 
-# Analog value ahead of each strobe: the second stage input, after the stored offset
-X2P = "v(xdut.xcomparator.x2p)"
-X2N = "v(xdut.xcomparator.x2n)"
-VECTORS = ["v(cmp)", "v(outp)", "v(outn)", X2P, X2N, "i(vpath)", "i(vvctrl)"]
+# Latch input ahead of each strobe, after both stored offsets
+X3P = "v(xdut.xcomparator.x3p)"
+X3N = "v(xdut.xcomparator.x3n)"
+VECTORS = ["v(cmp)", "v(outp)", "v(outn)", X3P, X3N, "i(vpath)", "i(vvctrl)"]
 
 
 class BenchError(Exception):
@@ -57,9 +65,8 @@ def bit_cases():
     cases = []
     for level in levels:
         for phase in range(PHASES):
-            cases.append(dict(name=f"a{level * 10:04.0f}_p{45 * phase:03d}", lower_target=level, upper_target=level,
-                              phase=phase, offset=0.0))
-    cases.append(dict(name="offset", lower_target=levels[0], upper_target=levels[0], phase=0, offset=OFFSET_V))
+            cases.append(dict(name=f"a{level * 10:04.0f}_p{45 * phase:03d}", target=level, phase=phase, offset=0.0))
+    cases.append(dict(name="offset", target=levels[0], phase=0, offset=OFFSET_V))
     return cases
 
 
@@ -92,11 +99,22 @@ def pulse_line(name, cases, first_clock, clocks, vdd):
     return [f"V{name} {name}_s 0 {pwl(points)}", f"R{name} {name}_s {name} 200"]
 
 
-def stimulus(cases, vdd, idle):
-    """Sequencer lines, tone lines and the control section for one run."""
+def with_warmup(cases):
+    """The cases of a run behind a copy of its first, whose step is simulated and never read.
+
+    At ss_cold the first step after ten rises reads its latch input about
+    150 mV off, and still 27 mV (0.37 dB) off with rst held for 8 us ahead of
+    it. Every step that is read must follow a whole step.
+    """
+    return [dict(cases[0], name="warmup")] + list(cases)
+
+
+def stimulus(cases, vdd, bits):
+    """Sequencer lines, tone lines and the control section for one run, the bits run with its idle tail."""
+    cases = with_warmup(cases)
     count = len(cases)
     stop = step_start(count)
-    end = stop + (IDLE_WAIT + IDLE_WINDOW if idle else 0.5e-6)
+    end = stop + (IDLE_WAIT + IDLE_WINDOW if bits else 0.5e-6)
     lines = ["* written by judge_bench.py"]
 
     enable = [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + EDGE, vdd), (stop, vdd), (stop + EDGE, 0)]
@@ -117,17 +135,12 @@ def stimulus(cases, vdd, idle):
             points += [(start, 0.0), (start + EDGE, vdd), (start + STEP - EDGE, vdd), (start + STEP, 0.0)]
         lines += [f"Vtap{tap} tap{tap}_s 0 {pwl(points)}", f"Rtap{tap} tap{tap}_s tap{tap} 200"]
 
-    # Tone: the level changes at the start of each step and after the lower strobe
-    starts, amps, phases, refs, offsets = [], [], [], [], []
-    for number, case in enumerate(cases):
-        start = step_start(number)
-        starts += [start, start + UPPER_SELECT * CLOCK]
-        amps += [case["lower_target"] / 2e3, case["upper_target"] / 2e3]
-        phase = 2 * math.pi * case["phase"] / PHASES
-        phases += [phase, phase]
-        release = start + RESET_CLOCKS * CLOCK
-        refs += [release, release]
-        offsets += [case["offset"], case["offset"]]
+    # Tone: a constant level and phase for each step, its phase taken from the release of rst
+    starts = [step_start(number) for number in range(count)]
+    amps = [case["target"] / 2e3 for case in cases]
+    phases = [2 * math.pi * case["phase"] / PHASES for case in cases]
+    refs = [start + RESET_CLOCKS * CLOCK for start in starts]
+    offsets = [case["offset"] for case in cases]
     lines += [f"Vamp amp 0 {pwl(held(amps, starts, 0.0))}",
               f"Vphase phase 0 {pwl(held(phases, starts, 0.0))}",
               f"Vtref tref 0 {pwl(held(refs, starts, 0.0))}",
@@ -145,7 +158,8 @@ def stimulus(cases, vdd, idle):
         "let offset_scale = 1/zdc",
         "alter vtone_scale dc = $&tone_scale",
         "alter voffset_scale dc = $&offset_scale",
-        f"tran 2n {end:.9g} 0 {MAX_STEP:.3g}",
+        *([f"option trtol={BITS_TRTOL}"] if bits else []),
+        f"tran 2n {end:.9g} 0 {BITS_MAX_STEP if bits else MAX_STEP:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
@@ -177,9 +191,9 @@ def run_deck(root, folder):
     return path
 
 
-def simulate(deck, folder, cases, vdd, idle, tag):
+def simulate(deck, folder, cases, vdd, bits, tag):
     with open(os.path.join(folder, "judge_steps.inc"), "w") as handle:
-        handle.write(stimulus(cases, vdd, idle))
+        handle.write(stimulus(cases, vdd, bits))
     data = os.path.join(folder, "judge.dat")
     if os.path.exists(data):
         os.remove(data)
@@ -198,10 +212,10 @@ def read_steps(table, cases, vdd):
     """Measured levels, decisions and analog values of each step."""
     time = table["time"]
     vdiff = table["v(outp)"] - table["v(outn)"]
-    x2 = table[X2P] - table[X2N]
+    latch = table[X3P] - table[X3N]
     steps = []
     for number, case in enumerate(cases):
-        start = step_start(number)
+        start = step_start(number + 1)
         release = start + RESET_CLOCKS * CLOCK
         lower_at = start + LOWER_STROBE * CLOCK
         upper_at = start + UPPER_STROBE * CLOCK
@@ -210,13 +224,13 @@ def read_steps(table, cases, vdd):
         step["upper_level"] = judge_meas.level_mvpp(time, vdiff, TONE_HZ, start + (UPPER_SELECT + 4) * CLOCK,
                                                     upper_at)
         for edge in judge_meas.EDGES:
-            target = case[f"{edge}_target"]
+            target = case["target"]
             if abs(judge_meas.db(step[f"{edge}_level"] / target)) > LEVEL_TOLERANCE_DB:
                 raise BenchError(f"step {number} measures {step[f'{edge}_level']:.1f} mVpp against {target:.1f}")
         step["lower"] = judge_meas.decision(time, table["v(cmp)"], lower_at + CLOCK + 0.2e-9, vdd)
         step["upper"] = judge_meas.decision(time, table["v(cmp)"], upper_at + CLOCK + 0.2e-9, vdd)
-        step["lower_x2"] = float(np.interp(lower_at - 5e-9, time, x2))
-        step["upper_x2"] = float(np.interp(upper_at - 5e-9, time, x2))
+        step["lower_latch"] = float(np.interp(lower_at - 5e-9, time, latch))
+        step["upper_latch"] = float(np.interp(upper_at - 5e-9, time, latch))
         steps.append(step)
     return steps
 
@@ -228,46 +242,155 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def observations(steps, edges):
+    """(level in dB, decision, analog value) of each edge and phase, from steps without an offset."""
+    found = {}
+    for step in steps:
+        if step["offset"] != 0:
+            continue
+        for edge in judge_meas.EDGES:
+            key = (edge, step["phase"])
+            point = (judge_meas.db(step[f"{edge}_level"] / edges[edge]), step[edge], step[f"{edge}_latch"])
+            found.setdefault(key, []).append(point)
+    return found
+
+
 def estimates(steps):
-    """Flip level of each edge at each phase, from the analog values 1.5 dB either side."""
+    """Flip level of each edge at each phase, from the latch input 1.5 dB either side."""
     found = {}
     for edge in judge_meas.EDGES:
         for phase in range(PHASES):
             pair = []
             for target in targets()[edge]:
                 match = [step for step in steps if step["offset"] == 0 and step["phase"] == phase
-                         and math.isclose(step[f"{edge}_target"], target)]
+                         and math.isclose(step["target"], target)]
                 if len(match) != 1:
                     raise BenchError(f"{len(match)} steps at {target:.1f} mVpp and phase {phase}")
                 pair.append(match[0])
             low, high = pair
-            found[(edge, phase)] = judge_meas.flip_level(low[f"{edge}_level"], low[f"{edge}_x2"],
-                                                         high[f"{edge}_level"], high[f"{edge}_x2"])
+            try:
+                found[(edge, phase)] = judge_meas.flip_level(low[f"{edge}_level"], low[f"{edge}_latch"],
+                                                             high[f"{edge}_level"], high[f"{edge}_latch"])
+            except ValueError as error:
+                raise judge_meas.NoFlip(f"{edge} edge at {45 * phase} degrees: {error}") from error
     return found
 
 
-def probe_cases(centres, phases):
-    """Two steps for each phase, with both edges' probes PROBE_DB / 2 below, then above, each centre."""
+def worst_key(edge, estimated, flips):
+    """Key of the edge's worst error, with the decided flips and the estimates moved by their mean error.
+
+    The estimates share most of their error within an edge, so the mean error
+    of the decided flips moves the rest of that edge, never the other edge.
+    """
+    keys = [key for key in estimated if key[0] == edge]
+    decided = [key for key in keys if key in flips]
+    bias = float(np.mean([flips[key] - estimated[key] for key in decided])) if decided else 0.0
+    errors = {key: flips[key] if key in flips else estimated[key] + bias for key in keys}
+    return max(keys, key=lambda key: abs(errors[key])), errors
+
+
+def open_key(edge, estimated, flips):
+    """The edge's worst key while it is undecided, or None.
+
+    An estimate within TIE_DB of the worst decided flip leaves the edge
+    decided, so the search does not chase phases that differ by less than its
+    own resolution.
+    """
+    key, errors = worst_key(edge, estimated, flips)
+    decided = [abs(flip) for other, flip in flips.items() if other[0] == edge]
+    if key in flips or (decided and max(decided) >= abs(errors[key]) - TIE_DB):
+        return None
+    return key, errors[key]
+
+
+def probe_cases(centres, round_number):
+    """Two constant tones for each edge under search, PROBE_DB / 2 below, then above, its centre at its phase.
+
+    centres maps each edge to (phase, centre in dB). The tone is held for the
+    whole step, as in the test, so the upper decision always follows a lower
+    strobe on the same tone.
+    """
+    if not centres:
+        raise ValueError("no edge to probe")
     edges = judge_meas.edge_levels()
     cases = []
-    for phase in phases:
+    for edge, (phase, centre) in centres.items():
         for side, sign in (("below", -1), ("above", 1)):
-            levels = {edge: edges[edge] * 10 ** ((centres[(edge, phase)] + sign * PROBE_DB / 2) / 20)
-                      for edge in judge_meas.EDGES}
-            cases.append(dict(name=f"probe_{side}_p{45 * phase:03d}", lower_target=levels["lower"],
-                              upper_target=levels["upper"], phase=phase, offset=0.0, side=side))
+            level = edges[edge] * 10 ** ((centre + sign * PROBE_DB / 2) / 20)
+            cases.append(dict(name=f"probe{round_number}_{edge}_{side}", target=level, phase=phase, offset=0.0,
+                              edge=edge, side=side))
     return cases
 
 
-def worst_open(errors, verified):
-    """Phases whose edge error is the worst of its edge and not yet shown by decisions."""
-    phases = set()
+def search(estimated, points, run):
+    """Decided flip levels in dB at the worst phase of each edge, by probe rounds.
+
+    run(cases, number) simulates the probe steps of round number and returns
+    them read. Returns the decided flips, each edge's errors at every phase,
+    and the count of rounds.
+    """
+    # A flip beyond the bit steps means wrong bits, and the probes would not reach it
+    for (edge, phase), key_points in sorted(points.items()):
+        try:
+            low, high = judge_meas.flip_bounds(key_points)
+        except judge_meas.NoFlip as error:
+            raise judge_meas.NoFlip(f"the {edge} flip at {45 * phase} degrees: {error}") from error
+        if not low < 0 < high:
+            raise judge_meas.NoFlip(f"the {edge} flip at {45 * phase} degrees lies more than {MARGIN_DB} dB "
+                                    f"from its edge (decisions at {low:+.2f} and {high:+.2f} dB)")
+
+    flips, thresholds, reach, sides = {}, {}, {}, {}
+    probed = set()
+    rounds = 0
+    for number in range(MAX_ROUNDS + 1):
+        for key, key_points in points.items():
+            if key not in flips:
+                flip = judge_meas.settled_flip(key_points, PROBE_DB)
+                if flip is not None:
+                    flips[key] = flip
+        for edge in judge_meas.EDGES:
+            values = []
+            for key, flip in flips.items():
+                if key[0] == edge:
+                    low, high = judge_meas.flip_bounds(points[key])
+                    values += [point[2] for point in points[key] if point[0] in (low, high)]
+            thresholds[edge] = float(np.mean(values)) if values else 0.0
+        open_keys = {edge: open_key(edge, estimated, flips) for edge in judge_meas.EDGES}
+        open_keys = {edge: item for edge, item in open_keys.items() if item is not None}
+        if not open_keys or number == MAX_ROUNDS:
+            break
+
+        centres = {}
+        for edge, (key, guess) in open_keys.items():
+            low, high = judge_meas.flip_bounds(points[key])
+            if key not in probed and low < guess < high:
+                centre = guess
+            else:
+                centre = judge_meas.next_centre(points[key], thresholds[edge], PROBE_DB, reach.get(key, 1))
+            centres[edge] = (key[1], centre)
+        probes = run(probe_cases(centres, number), number)
+        rounds += 1
+        for edge, (key, _) in open_keys.items():
+            probed.add(key)
+            own = [step for step in probes if step["edge"] == edge]
+            for step in own:
+                points[key].append((judge_meas.db(step[f"{edge}_level"] / judge_meas.edge_levels()[edge]),
+                                    step[edge], step[f"{edge}_latch"]))
+            decisions = {step[edge] for step in own}
+            side = decisions.pop() if len(decisions) == 1 else None
+            if side is not None and sides.get(key) == side:
+                reach[key] = 2 * reach.get(key, 1)
+            elif side is None:
+                reach[key] = 1
+            sides[key] = side
+    errors = {}
     for edge in judge_meas.EDGES:
-        keys = [key for key in errors if key[0] == edge]
-        worst = max(keys, key=lambda key: abs(errors[key]))
-        if worst not in verified:
-            phases.add(worst[1])
-    return sorted(phases)
+        errors.update(worst_key(edge, estimated, flips)[1])
+    undecided = [edge for edge in judge_meas.EDGES if open_key(edge, estimated, flips) is not None]
+    if undecided:
+        raise judge_meas.NoFlip(f"the worst flip level of the {' and '.join(undecided)} edge is not bracketed "
+                                f"by decisions in {MAX_ROUNDS} rounds")
+    return flips, errors, rounds
 
 
 def main():
@@ -279,15 +402,15 @@ def main():
 
     # Bits at 1.5 dB either side of each edge, and the currents
     cases = bit_cases()
-    table = simulate(deck, folder, cases, vdd, idle=True, tag="bits")
+    table = simulate(deck, folder, cases, vdd, bits=True, tag="bits")
     steps = read_steps(table, cases, vdd)
     wrong = 0
     for step in steps:
         step["bit"] = judge_meas.bit(step["lower"], step["upper"])
-        wrong += step["bit"] != judge_meas.expected_bit(step["lower_target"])
+        wrong += step["bit"] != judge_meas.expected_bit(step["target"])
 
     time = table["time"]
-    stop = step_start(len(cases))
+    stop = step_start(len(cases) + 1)
     active = mean_over(time, table["i(vpath)"], FIRST_STEP, stop)
     idle = mean_over(time, table["i(vpath)"], stop + IDLE_WAIT, stop + IDLE_WAIT + IDLE_WINDOW)
     leak = abs(mean_over(time, table["i(vvctrl)"], stop + IDLE_WAIT, stop + IDLE_WAIT + IDLE_WINDOW))
@@ -299,68 +422,44 @@ def main():
     print(f"mux_leak_na = {leak * 1e9:.4f}", flush=True)
 
     # Flip levels: estimates at every phase from the analog values, then
-    # decisions 0.1 dB apart at the worst phase of each edge until it holds
-    estimated = {key: judge_meas.db(level / edges[key[0]]) for key, level in estimates(steps).items()}
-    errors = dict(estimated)
-    centres = dict(estimated)
-    verified = set()
-    for number in range(MAX_ROUNDS):
-        phases = worst_open(errors, verified)
-        if not phases:
-            break
-        cases = probe_cases(centres, phases)
-        probes = read_steps(simulate(deck, folder, cases, vdd, idle=False, tag=f"probe{number}"), cases, vdd)
-        for phase in phases:
-            below, above = [step for step in probes if step["phase"] == phase]
-            for edge in judge_meas.EDGES:
-                key = (edge, phase)
-                if key in verified:
-                    continue
-                shifted = judge_meas.next_bracket(centres[key], below[edge], above[edge], PROBE_DB)
-                if shifted is None:
-                    verified.add(key)
-                    level = math.sqrt(below[f"{edge}_level"] * above[f"{edge}_level"])
-                    errors[key] = judge_meas.db(level / edges[edge])
-                else:
-                    centres[key] = shifted
+    # decisions 0.1 dB apart at the worst phase of each edge
+    def probe_run(probe, number):
+        return read_steps(simulate(deck, folder, probe, vdd, bits=False, tag=f"probe{number}"), probe, vdd)
 
-        # The estimates share most of their error, so the open ones move by
-        # the mean error of those that the decisions have shown
-        if verified:
-            bias = float(np.mean([errors[key] - estimated[key] for key in verified]))
-            for key in errors:
-                if key not in verified and not any(key[1] == phase for phase in phases):
-                    errors[key] = estimated[key] + bias
-                    centres[key] = errors[key]
-    # An undecided edge prints no error figure, so the row on it fails as not measured
-    estimate, _ = judge_meas.edge_errors({edge: [edges[edge] * 10 ** (estimated[(edge, phase)] / 20)
-                                                 for phase in range(PHASES)] for edge in judge_meas.EDGES})
-    print(f"judge_edge_estimate_db = {estimate:.3f}")
-    undecided = worst_open(errors, verified)
-    if undecided:
-        print(f"judge_edge_undecided = {len(undecided)}")
-        print(f"judge_bench: the worst flip levels are not bracketed by decisions in {MAX_ROUNDS} rounds",
-              file=sys.stderr)
+    try:
+        estimated = {key: judge_meas.db(level / edges[key[0]]) for key, level in estimates(steps).items()}
+        estimate, _ = judge_meas.edge_errors({edge: [edges[edge] * 10 ** (estimated[(edge, phase)] / 20)
+                                                     for phase in range(PHASES)] for edge in judge_meas.EDGES})
+        print(f"judge_edge_estimate_db = {estimate:.3f}", flush=True)
+        flips, errors, rounds = search(estimated, observations(steps, edges), probe_run)
+    except judge_meas.NoFlip as error:
+        # No flip level, no error figure: the row on it fails as not measured
+        print(f"judge_bench: no flip level, so judge_edge_error_db is not printed: {error}", file=sys.stderr)
         return
-    flips = {key: edges[key[0]] * 10 ** (value / 20) for key, value in errors.items()}
-    interpolation = max(abs(errors[key] - estimated[key]) for key in verified)
 
-    worst, signed = judge_meas.edge_errors({edge: [flips[(edge, phase)] for phase in range(PHASES)]
+    levels = {key: edges[key[0]] * 10 ** (value / 20) for key, value in errors.items()}
+    worst, signed = judge_meas.edge_errors({edge: [levels[(edge, phase)] for phase in range(PHASES)]
                                             for edge in judge_meas.EDGES})
-
     print(f"judge_edge_error_db = {worst:.3f}")
     print(f"lower_edge_error_db = {signed['lower']:.3f}")
     print(f"upper_edge_error_db = {signed['upper']:.3f}")
-    print(f"flip_interpolation_db = {interpolation:.3f}")
-    print(f"flips_by_decision = {len(verified)}")
+    print(f"flip_interpolation_db = {max(abs(flips[key] - estimated[key]) for key in flips):.3f}")
+    print(f"flips_by_decision = {len(flips)}")
+    print(f"probe_rounds = {rounds}")
     for edge in judge_meas.EDGES:
         for phase in range(PHASES):
-            print(f"flip_{edge}_p{45 * phase:03d}_mvpp = {flips[(edge, phase)]:.2f}")
+            print(f"flip_{edge}_p{45 * phase:03d}_mvpp = {levels[(edge, phase)]:.2f}")
 
 
-if __name__ == "__main__":
+def command():
+    """Exit status: 1 when a simulation or a reading fails, 0 otherwise, flip level or none."""
     try:
         main()
     except (BenchError, KeyError, OSError, ValueError) as error:
         print(f"judge_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(command())

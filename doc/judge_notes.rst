@@ -107,10 +107,10 @@ The judge bench on the extracted core gave these flip levels (worst phase of eac
      - 0.26
      - 3
    * - ss_hot
-     - SS_HOT_LOWER
-     - SS_HOT_UPPER
-     - SS_HOT_ERROR
-     - SS_HOT_ROUNDS
+     - +0.40
+     - +0.44
+     - 0.44
+     - 2
    * - ff_hot
      - -0.37
      - -0.87

@@ -118,19 +118,69 @@ def expected_bit(level_mvpp):
     return int(edges["lower"] <= level_mvpp <= edges["upper"])
 
 
-def next_bracket(centre_db, below, above, step_db=0.1):
-    """Next probe centre after decisions at centre_db -/+ step_db / 2.
+class NoFlip(ValueError):
+    """The decisions or the analog values give no flip level."""
 
-    below and above are the decisions (1 reads above the threshold). Returns
-    None once the flip lies between the two probes, else the shifted centre.
-    A decision that reads higher below than above is not monotonic and fails.
+
+def flip_bounds(points):
+    """Highest level read as 0 and lowest level read as 1, in dB.
+
+    points are (level_db, decision, value) of one edge at one phase.
     """
-    if below not in (0, 1) or above not in (0, 1):
-        raise ValueError("a decision is neither 0 nor 1")
-    if below == 0 and above == 1:
-        return None
-    if below == 1 and above == 0:
-        raise ValueError(f"decisions fall with level near {centre_db:+.2f} dB")
-    if below == 1:
-        return centre_db - step_db
-    return centre_db + step_db
+    zeros, ones = [], []
+    for level, decision, _ in points:
+        if decision not in (0, 1):
+            raise ValueError("a decision is neither 0 nor 1")
+        if not math.isfinite(level):
+            raise ValueError(f"level {level} dB is not finite")
+        (ones if decision else zeros).append(level)
+    if not zeros or not ones:
+        side = "below" if not zeros else "above"
+        raise NoFlip(f"no step reads {side} the threshold")
+    return max(zeros), min(ones)
+
+
+def settled_flip(points, step_db=0.1, slack_db=0.03, fuzz_db=0.3):
+    """Flip level in dB once decisions at most step_db apart bracket it, else None.
+
+    Decisions that fall with level within fuzz_db give the end of that band
+    farther from the edge (0 dB), so the error is never understated. A wider
+    band means the decision is not a threshold at all.
+    """
+    low, high = flip_bounds(points)
+    if high >= low:
+        return (low + high) / 2 if high - low <= step_db + slack_db else None
+    if low - high > fuzz_db:
+        raise NoFlip(f"decisions fall with level over {high:+.2f} to {low:+.2f} dB")
+    return max(low, high, key=abs)
+
+
+def next_centre(points, threshold=0.0, step_db=0.1, reach=1):
+    """Centre in dB of the next probe pair, at step_db / 2 either side of it.
+
+    The end of the decision bracket whose value is nearer the threshold is the
+    anchor. A line in level squared through it and its nearest neighbour in
+    level (or the other end of the bracket when none lies within 0.5 dB)
+    gives the crossing. The pair stays inside the bracket, its near probe at
+    least reach * step_db / 2 from the end, so a biased value still gets there
+    when reach doubles on each round that fails on the same side.
+    """
+    low, high = flip_bounds(points)
+    if high <= low:
+        raise NoFlip(f"decisions fall with level over {high:+.2f} to {low:+.2f} dB")
+    below = [point for point in points if point[1] == 0 and point[0] == low][0]
+    above = [point for point in points if point[1] == 1 and point[0] == high][0]
+    anchor = min((below, above), key=lambda point: abs(point[2] - threshold))
+    others = [point for point in points if 0.02 <= abs(point[0] - anchor[0]) <= 0.5]
+    partner = min(others, key=lambda point: abs(point[0] - anchor[0])) if others else None
+    if partner is None:
+        partner = above if anchor is below else below
+    slope = (partner[2] - anchor[2]) / (10 ** (partner[0] / 10) - 10 ** (anchor[0] / 10))
+    centre = (low + high) / 2
+    if slope > 0 and math.isfinite(slope):
+        square = 10 ** (anchor[0] / 10) + (threshold - anchor[2]) / slope
+        centre = 10 * math.log10(square) if square > 0 else -math.inf
+    margin = reach * step_db / 2
+    if high - low < 2 * margin + step_db:
+        return (low + high) / 2
+    return min(max(centre, low + margin + step_db / 2), high - margin - step_db / 2)

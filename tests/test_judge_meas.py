@@ -133,14 +133,75 @@ def test_edge_errors_fail_without_an_edge():
 
 
 # Probe bracket
-def test_next_bracket_moves_toward_the_flip():
-    assert judge_meas.next_bracket(0.3, 0, 1) is None
-    assert judge_meas.next_bracket(0.3, 1, 1) == pytest.approx(0.2)
-    assert judge_meas.next_bracket(0.3, 0, 0) == pytest.approx(0.4)
+def square_law(flip_db, threshold=0.0):
+    """Points whose value grows as level squared and whose decision flips at flip_db."""
+    def point(level_db):
+        value = 1e-3 * (10 ** (level_db / 10) - 10 ** (flip_db / 10)) + threshold
+        return (level_db, int(level_db > flip_db), value)
+    return point
 
 
-def test_next_bracket_fails_on_falling_decisions():
+def test_flip_bounds_in_both_orders():
+    point = square_law(0.2)
+    points = [point(level) for level in (-1.5, 0.15, 0.25, 1.5)]
+    for order in (points, points[::-1]):
+        assert judge_meas.flip_bounds(order) == (0.15, 0.25)
+
+
+def test_flip_bounds_fail_without_both_decisions():
+    with pytest.raises(judge_meas.NoFlip):
+        judge_meas.flip_bounds([(-1.5, 0, -1.0), (1.5, 0, 1.0)])
+    with pytest.raises(judge_meas.NoFlip):
+        judge_meas.flip_bounds([(-1.5, 1, -1.0), (1.5, 1, 1.0)])
     with pytest.raises(ValueError):
-        judge_meas.next_bracket(0.3, 1, 0)
+        judge_meas.flip_bounds([(-1.5, 0, -1.0), (float("nan"), 1, 1.0)])
     with pytest.raises(ValueError):
-        judge_meas.next_bracket(0.3, 0, 3)
+        judge_meas.flip_bounds([(-1.5, 0, -1.0), (1.5, 2, 1.0)])
+
+
+def test_settled_flip_needs_a_narrow_bracket():
+    point = square_law(-0.62)
+    assert judge_meas.settled_flip([point(-1.5), point(1.5)]) is None
+    assert judge_meas.settled_flip([point(-1.5), point(-0.65), point(-0.55), point(1.5)]) == pytest.approx(-0.6)
+    assert judge_meas.settled_flip([point(-0.8), point(-0.7), point(-0.6), point(-0.5)]) == pytest.approx(-0.65)
+
+
+def test_settled_flip_takes_the_far_end_of_falling_decisions():
+    # 1 at +0.35 dB and 0 at +0.45 dB: the band reaches +0.45 dB
+    points = [(-1.5, 0, -1.0), (0.35, 1, 0.1), (0.45, 0, 0.1), (1.5, 1, 1.0)]
+    assert judge_meas.settled_flip(points) == pytest.approx(0.45)
+    points = [(-1.5, 0, -1.0), (-0.45, 1, 0.1), (-0.35, 0, 0.1), (1.5, 1, 1.0)]
+    assert judge_meas.settled_flip(points) == pytest.approx(-0.45)
+    with pytest.raises(judge_meas.NoFlip):
+        judge_meas.settled_flip([(-1.5, 1, -1.0), (1.5, 0, 1.0)])
+
+
+@pytest.mark.parametrize("flip", [-1.2, -0.37, 0.0, 0.44, 1.1])
+def test_next_centre_lands_on_a_square_law_flip(flip):
+    point = square_law(flip)
+    centre = judge_meas.next_centre([point(-1.5), point(1.5)])
+    assert centre == pytest.approx(flip, abs=1e-6)
+    near = [point(-1.5), point(flip - 0.4), point(flip - 0.3), point(1.5)]
+    assert judge_meas.next_centre(near) == pytest.approx(flip, abs=1e-6)
+
+
+def test_next_centre_follows_the_threshold():
+    # a threshold of +1e-3 moves the crossing up, never down
+    point = square_law(0.3, threshold=1e-3)
+    assert judge_meas.next_centre([point(-1.5), point(1.5)], threshold=1e-3) == pytest.approx(0.3, abs=1e-6)
+    assert judge_meas.next_centre([point(-1.5), point(1.5)], threshold=0.0) < 0.3
+
+
+def test_next_centre_stays_inside_the_bracket_and_reaches_further():
+    # values already above the threshold while the decisions read 0
+    point = square_law(0.0, threshold=5e-3)
+    points = [point(-0.5), point(-0.4), point(1.5)]
+    assert judge_meas.next_centre(points, 0.0) == pytest.approx(-0.3)
+    assert judge_meas.next_centre(points, 0.0, reach=4) == pytest.approx(-0.15)
+    narrow = [point(-0.5), point(-0.4), (-0.25, 1, point(-0.25)[2])]
+    assert judge_meas.next_centre(narrow, 0.0) == pytest.approx(-0.325)
+
+
+def test_next_centre_fails_on_falling_decisions():
+    with pytest.raises(judge_meas.NoFlip):
+        judge_meas.next_centre([(-1.5, 1, -1.0), (1.5, 0, 1.0)])
