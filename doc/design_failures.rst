@@ -54,6 +54,18 @@ Slow hold nodes after the test path powers down
 AC coupling of the signal detector within 15 fF
    The kit's rhigh adds about 4.8 fF per 100 um at 0.5 um width, so a coupling network with a time constant near 1 us cannot also load outp and outn with less than 15 fF. An NMOS follower on each side now isolates outp and outn (4.4 fF load, gain 0.84) and drives 1.6 pF and 2 MOhm to the base tap. The threshold taps are scaled by the same 0.84, so they are +/- 16.8 mV and +/- 33.6 mV about the base tap.
 
+Flip search that did not bracket
+   The judge bench's flip-level search found no bracket within three rounds at tt and ff_hot. Its estimates came from the comparator's second-stage input, which carries the detectors' 2 MHz ripple and disagreed with the decisions by up to 0.2 dB, the correction from the found flips was shared between the two edges and pushed the other edge's centres the wrong way, and the centres moved only 0.1 dB a round. The estimates now come from the latch input, the correction is per edge, each new centre comes from the latch values near the bracket, and the step doubles after repeated misses on one side. All four corners converge within four rounds.
+
+Probe steps that changed level mid-step
+   The flip probes changed the tone level after the lower strobe, which the real test never does, and moved the upper flip at ff_hot by 0.14 dB. Each probe step now holds one tone.
+
+First judged step off at ss_cold
+   At ss_cold the first step after ten rises read the latch input about 150 mV off, because the comparator's reset level and offset storage have not settled 2 us after the enable, and it gave a false flip 0.58 dB from the edge. The judge bench now runs one step ahead of the cases and discards it. The same first step in the real test is review row 22.
+
+Swapped threshold pairs stopped the judge bench
+   With the threshold pairs swapped the flip search found no level and the bench exited with an error, so signoff took no wrong_decisions figure and the planted fault was not caught. The bench now prints the bits and currents, states why no flip was found, leaves judge_edge_error_db unprinted so that row fails as not measured, and exits 0. A failed simulation still exits 1.
+
 Sequencer and co-simulation
 ---------------------------
 

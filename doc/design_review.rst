@@ -132,3 +132,13 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - medium
      - The block simulations take the core's own pre_layout setting, and the couplings are applied by their phase (Miller theorem in the gain, capacitive ties in the transient).
      - ``model_agreement`` at every corner.
+   * - 22
+     - At ss_cold the first step after the analog enable reads the comparator's latch input about 150 mV off, because its reset level and offset storage have not settled 2 us after ten rises, and the sequencer raises ten together with step 0.
+     - medium
+     - Open. The whole-circuit and near-edge benches at ss_cold judged step 0 right. A longer first reset, or a dummy step, would remove the risk and needs a change of the sequencer's timing.
+     - ``whole`` and ``near_edge`` at ss_cold, listed in signoff/pending.
+   * - 23
+     - At ff_hot the measured edges sit 0.87 dB inside the window against the 1.0 dB budget. The thresholds follow the rppd sheet resistance (-0.46 dB), the reference detector's floating gates leak about 0.2 nA at 85 C so their difference droops 6 to 9% by the strobes (-0.56 and -0.84 dB), and the comparator's first stage has too little headroom (gain 1.25 against 6.4 at tt).
+     - medium
+     - Open. Low-leakage reference clamps (a T-switch held at det_bias), more headroom in the first stage, and thresholds set from a voltage across a matched rppd.
+     - ``judge_edge_error`` at every corner, listed in signoff/pending.
