@@ -1,7 +1,10 @@
 Crossings of the ranges
 =======================
 
-The shortest bench of each block ran once outside CI at the crossings that the specification's ranges allow (``make crossings``, which runs scripts/crossings.sh on the corners of scripts/crossings.toml). The law bench stands for the core, the judge bench for the test path, and the supply bench for the bias. All figures are from the schematic, one run each, without mismatch. The judge bench keeps its core stand-ins at their tt values (1.7 uA string current, 0.987 V replica gate, C6 at 20 kOhm and 0.86 V), so at a crossing it tests the test path's own devices only.
+Besides the four sign-off corners, the specification's ranges allow crossings of process, temperature, supply and passives that no corner covers. The benches of each block ran once at seven of them, outside CI, with the configuration of ``make crossings`` (scripts/crossings.toml, which adds these corners to signoff/vga.toml). The law, noise, compression, supply, string and judge benches ran on commit c030676, whose circuits and benches these are. The core is its merged extraction, as in CI, and the test path, bias string and logic cells are schematic. There is one run at each crossing, without mismatch.
+
+Gain core
+---------
 
 .. list-table::
    :header-rows: 1
@@ -11,42 +14,125 @@ The shortest bench of each block ran once outside CI at the crossings that the s
      - Gain at top (dB)
      - Bandwidth (MHz)
      - Top vctrl (V)
-     - Judge wrong bits
+     - Noise (nV/rtHz)
+     - OP1dB (mVpp)
      - Supply (uA)
    * - ff, 85 C, 1.08 V, bcs
      - 66.8
-     - 36.7
-     - 28.5
-     - 0.836
-     - 0
-     - 248.5
+     - 34.8
+     - 20.7
+     - 0.837
+     - 11.90
+     - 449
+     - 279.2
    * - ff, -40 C, 1.32 V, bcs
-     - 66.7
-     - 51.6
-     - 28.2
+     - 67.3
+     - 50.0
+     - 21.4
      - 1.163
-     - 0
-     - 248.3
+     - 5.95
+     - 609
+     - 279.3
    * - sf, 27 C, 1.2 V
-     - 66.6
-     - 44.2
-     - 27.3
-     - 1.040
-     - 0
-     - 247.3
+     - 66.5
+     - 42.3
+     - 20.3
+     - 1.041
+     - 8.04
+     - 580
+     - 278.3
    * - fs, 27 C, 1.2 V
-     - 67.6
-     - 44.1
-     - 27.2
-     - 0.936
-     - 0
-     - 248.8
+     - 66.9
+     - 42.1
+     - 20.3
+     - 0.937
+     - 8.02
+     - 586
+     - 279.5
    * - ss, 27 C, 1.08 V, bcs
-     - 66.4
-     - 41.4
-     - 29.4
+     - 67.0
+     - 39.8
+     - 21.4
      - 0.853
-     - 0
-     - 243.2
+     - 8.94
+     - 512
+     - 274.0
+   * - sf, -40 C, 1.32 V
+     - 65.9
+     - 51.2
+     - 20.6
+     - 1.209
+     - 5.75
+     - 690
+     - 278.1
+   * - fs, -40 C, 1.32 V
+     - 67.1
+     - 50.8
+     - 20.6
+     - 1.107
+     - 5.73
+     - 701
+     - 279.5
 
-No block stopped working and no row was missed at a crossing, so no case was added as a row. The whole circuit, the noise and the compression benches did not run at the crossings.
+Every row of the core holds at every crossing. The noise is the tightest: 11.90 nV/rtHz at ff, 85 C, 1.08 V with bcs passives, 0.9% under the 12 nV/rtHz limit (on the extracted core; the specification sets noise on the schematic). The gain at the top there is 34.8 dB, 2.8 dB over its limit, because the hot, fast and low-supply corner has the least headroom for the load resistors.
+
+Test path
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - String source margin (mV)
+     - Source minus sink (%)
+     - Replica V_ocm (mV)
+     - Judge wrong bits
+     - Judge edge error (dB)
+   * - ff, 85 C, 1.08 V, bcs
+     - 34.5
+     - +0.61
+     - +0.20
+     - 4
+     - not found
+   * - ff, -40 C, 1.32 V, bcs
+     - -11.7
+     - -1.35
+     - -0.36
+     - 0
+     - 0.301
+   * - sf, 27 C, 1.2 V
+     - -31.7
+     - -0.92
+     - -0.28
+     - 0
+     - 0.094
+   * - fs, 27 C, 1.2 V
+     - 70.8
+     - +0.17
+     - +0.05
+     - 0
+     - 0.070
+   * - ss, 27 C, 1.08 V, bcs
+     - 35.9
+     - -0.06
+     - -0.02
+     - 0
+     - 1.044
+   * - sf, -40 C, 1.32 V
+     - -59.7
+     - -4.01
+     - -1.14
+     - 0
+     - 0.177
+   * - fs, -40 C, 1.32 V
+     - 40.4
+     - -0.90
+     - -0.24
+     - 0
+     - 0.138
+
+Two blocks fall short at a crossing, and both are listed in signoff/pending.
+
+The judge fails at ff, 85 C, 1.08 V with bcs passives. A tone 1.5 dB inside the upper edge (190 mVpp) reads as a fail at four of the eight tone phases, so the upper edge has moved more than 1.5 dB into the window and the flip search finds no level within its bit steps. At ss, 27 C, 1.08 V with bcs passives the worst edge sits 1.044 dB from the window edge, just over the 1.0 dB budget. The causes are the ones measured at ff_hot (review row 23): the reference detector's floating gates leak at 85 C, the comparator's first stage is short of headroom, which 1.08 V makes worse, and the thresholds follow the rppd sheet resistance. The fixes (low-leakage reference clamps, a first stage with more headroom, thresholds set from a voltage across a matched rppd) are not built yet.
+
+The string source is short of its saturation voltage plus 50 mV at three crossings: ff, -40 C, 1.32 V (-11.7 mV), sf, 27 C, 1.2 V (-31.7 mV) and sf, -40 C, 1.32 V (-59.7 mV). There the source delivers up to 4% less than its sink, and the replica V_ocm moves by up to 1.14 mV. The source needs vdd minus V_G0 of at least its saturation voltage plus 50 mV. V_G0 follows the NMOS threshold at the cascade's common mode and is highest where the NMOS is slow and the supply high (1.208 V at sf, -40 C, 1.32 V, where vdd minus V_G0 is 112 mV). Two designs were tried (design failures, "String current lost under the string" and "String source short of headroom at the crossings"). A 50u/10u source gave 0.125 V against its 0.109 V saturation voltage at ss_cold. Moving the threshold taps to a string of their own and running a 300u/5u source in deep weak inversion, where its saturation voltage is about 4 kT/q, gave 11 to 43 mV of margin at the four sign-off corners. A PMOS source in weak inversion still needs about 80 mV (4 kT/q) at -40 C plus the 50 mV margin, more than the 112 mV that sf, -40 C, 1.32 V leaves, so no PMOS source between vdd and the string meets the margin there. Meeting it would need the string referred to a node above V_G0, which changes the architecture.
