@@ -313,25 +313,19 @@ module vga_model #(
     // Admittance that pair k presents to the cell before it, a series capacitor
     // into a node of G = 1/R and B = omega C_node. Through the nearly shorted
     // capacitor the rhigh resistor loads that cell by about 1%, so we keep it.
-    function automatic real pair_load_g(input int k, input real v_gate, input real omega);
+    // It returns the conductance, or the susceptance when susceptance is set.
+    function automatic real pair_load(input int k, input real v_gate, input real omega, input bit susceptance);
         real series_b;
         real node_b;
         real node_g;
+        real denominator;
         series_b = omega * pair_c[k];
         node_b = pair_node_b(k, v_gate, omega);
         node_g = pair_node_g(k, omega);
-        return series_b * series_b * node_g / (node_g * node_g + (node_b + series_b) * (node_b + series_b));
-    endfunction
-
-    function automatic real pair_load_b(input int k, input real v_gate, input real omega);
-        real series_b;
-        real node_b;
-        real node_g;
-        series_b = omega * pair_c[k];
-        node_b = pair_node_b(k, v_gate, omega);
-        node_g = pair_node_g(k, omega);
-        return series_b * (node_g * node_g + node_b * node_b + node_b * series_b)
-            / (node_g * node_g + (node_b + series_b) * (node_b + series_b));
+        denominator = node_g * node_g + (node_b + series_b) * (node_b + series_b);
+        if (susceptance)
+            return series_b * (node_g * node_g + node_b * node_b + node_b * series_b) / denominator;
+        return series_b * series_b * node_g / denominator;
     endfunction
 
     function automatic real gain_db(input real v_ctrl, input real freq);
@@ -352,8 +346,8 @@ module vga_model #(
                 g = cell_g(k, v_ctrl) + coupled_g(2 * k + 2, omega);
                 b = omega * (cell_own_c(k) + coupled_c(2 * k + 2));
                 if (k <= stages) begin
-                    g = g + pair_load_g(k + 1, v_ctrl, omega);
-                    b = b + pair_load_b(k + 1, v_ctrl, omega);
+                    g = g + pair_load(k + 1, v_ctrl, omega, 1'b0);
+                    b = b + pair_load(k + 1, v_ctrl, omega, 1'b1);
                 end
                 next_level[2 * k + 2] = next_level[2 * k + 1] * cell_gm(k) / $sqrt(g * g + b * b);
                 next_phase[2 * k + 2] = next_phase[2 * k + 1] - $atan2(b, g);
