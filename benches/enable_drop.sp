@@ -3,7 +3,7 @@ Helvane whole circuit: test_en dropped mid-step with the clock stopped
 .include cells/test_path.spice
 .include cells/helvane_vga.spice
 
-* The clock stops after edge 274 (clock 100 of step 1, upper threshold
+* The clock stops after edge 306 (clock 100 of step 1, upper threshold
 * selected), and test_en falls 1 us later. vctrl sits at 0.5 V, far below
 * every corner's taps, so a bridge left on the DAC cannot pass unseen.
 .param tclk=250n vctrl_idle=0.5
@@ -17,11 +17,11 @@ Rsp cm inp 500
 Rsn cm inn 500
 
 * Smooth clock with edges of about 4 ns, as in the whole-circuit bench, gated
-* off in the low half of cycle 274
+* off in the low half of cycle 306
 Bclk clk_src 0 V = {vdd}/2*(1+tanh(20*sin(2*pi*(time-0.5u)/tclk)))*(1+tanh((time-0.45u)/5n))/2
-+ *(1-tanh((time-0.5u-273.75*tclk)/5n))/2
++ *(1-tanh((time-0.5u-305.75*tclk)/5n))/2
 Vrst rst_src 0 PWL(0 0 1u 0 1.001u {vdd})
-Vten ten_src 0 PWL(0 0 1.5u 0 1.501u {vdd} 70u {vdd} 70.001u 0)
+Vten ten_src 0 PWL(0 0 1.5u 0 1.501u {vdd} 78u {vdd} 78.001u 0)
 Vstart start_src 0 PWL(0 0 3.1u 0 3.101u {vdd} 4.1u {vdd} 4.101u 0)
 Rclk clk_src clk 50
 Rrst rst_src rst_n 50
@@ -37,16 +37,16 @@ Cln outn 0 100f
 .save v(xdut.vbridge) v(vctrl) i(Vdd)
 
 .control
-tran 10n 76u 0 100n
+tran 10n 84u 0 100n
 let idd = -i(Vdd)
 let bridge_error = v(xdut.vbridge) - v(vctrl)
 * The idle reference is taken before the clock starts, because the clock
 * buffer's own current would otherwise hide a test path left on.
 meas tran idle_before avg idd from=0.2u to=0.45u
-meas tran during avg idd from=60u to=65u
-meas tran after avg idd from=73u to=76u
-meas tran bridge_during avg bridge_error from=60u to=65u
-meas tran bridge_after avg bridge_error from=73u to=76u
+meas tran during avg idd from=68u to=73u
+meas tran after avg idd from=81u to=84u
+meas tran bridge_during avg bridge_error from=68u to=73u
+meas tran bridge_after avg bridge_error from=81u to=84u
 let test_active_ua = (during - idle_before)*1e6
 let test_current_ua = abs(after - idle_before)*1e6
 let bridge_during_mv = bridge_during*1e3

@@ -185,7 +185,7 @@ def step_levels(root, folder, supply, tones, round_number):
         control += tap_lines(step, supply)
         control += [f"alter @vsp[sin] = [ 0 {tone / 4:.6e} {TONE_HZ:g} ]",
                     f"alter @vsn[sin] = [ 0 {-tone / 4:.6e} {TONE_HZ:g} ]",
-                    f"tran 10n {CHECK_STOP_S:g} 0 25n", "let vout = v(outp) - v(outn)",
+                    f"tran 10n {CHECK_STOP_S:g} 0 50n", "let vout = v(outp) - v(outn)",
                     f"wrdata {table} vout", "destroy $curplot"]
     control += [".endc", ".end"]
     levels = {}

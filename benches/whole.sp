@@ -4,9 +4,9 @@ Helvane whole circuit: eight test steps with the sequencer in d_cosim
 .include cells/helvane_vga.spice
 .include tests/cases/whole_tones.inc
 
-* Step 0 starts on the third rising clock edge after start (3.75 us), and
-* every step lasts 160 clocks.
-.param tclk=250n tstep=40u tfirst=3.75u
+* The warm-up starts on the third rising clock edge after start (3.75 us) and
+* lasts 32 clocks, so step 0 starts at 11.75 us, and every step lasts 160 clocks.
+.param tclk=250n tstep=40u tfirst=11.75u
 .param ftone=1meg vcm_src=0.6 vctrl_idle=0.9
 
 * Supply and reference
@@ -62,13 +62,15 @@ Cdone done 0 50f
 + v(xdut.xcore.o4p) v(xdut.xcore.o4n) v(xdut.xcore.o5p) v(xdut.xcore.o5n)
 
 .control
-tran 10n 325.75u 0 25n
+* With a 50 ns step limit the levels read up to 0.07 dB low, from the linear
+* interpolation in the Fourier sum, on input and output alike.
+tran 10n 333.75u 0 50n
 
 * Replica against the cells in step 0, once the string has charged the
 * bridge line (about 3.8 us after the enable)
 let cells_cm = (v(xdut.xcore.o2p)+v(xdut.xcore.o2n)+v(xdut.xcore.o3p)+v(xdut.xcore.o3n)+v(xdut.xcore.o4p)+v(xdut.xcore.o4n)+v(xdut.xcore.o5p)+v(xdut.xcore.o5n))/8
 let replica_diff = v(xdut.xcore.rep_ocm) - cells_cm
-meas tran replica_error avg replica_diff from=10u to=20u
+meas tran replica_error avg replica_diff from=14u to=24u
 let replica_mv = replica_error*1e3
 let replica_abs_mv = abs(replica_mv)
 echo "replica_vocm_offset_mv = $&replica_mv"

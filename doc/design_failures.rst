@@ -61,10 +61,10 @@ Probe steps that changed level mid-step
    The flip probes changed the tone level after the lower strobe, which the real test never does, and moved the upper flip at ff_hot by 0.14 dB. Each probe step now holds one tone.
 
 First judged step off at ss_cold
-   At ss_cold the first step after ten rises read the latch input about 150 mV off, because the comparator's reset level and offset storage have not settled 2 us after the enable, and it gave a false flip 0.58 dB from the edge. The judge bench now runs one step ahead of the cases and discards it. The same first step in the real test is review row 22.
+   At ss_cold the first step after ten rises read the latch input about 150 mV off, because the comparator's reset level and offset storage have not settled 2 us after the enable, and it gave a false flip 0.58 dB from the edge. The judge bench now runs one step ahead of the cases and discards it. The same first step misjudged in the real test under mismatch (below).
 
 Swapped threshold pairs stopped the judge bench
-   With the threshold pairs swapped the flip search found no level and the bench exited with an error, so signoff took no wrong_decisions figure and the planted fault was not caught. The bench now prints the bits and currents, states why no flip was found, leaves judge_edge_error_db unprinted so that row fails as not measured, and exits 0. A failed simulation still exits 1.
+   With the threshold pairs swapped the flip search found no level and the bench exited with an error, so signoff took no wrong_decisions figure and the planted fault was not caught. The bench now prints the bits and currents, states why no flip was found, leaves judge_edge_error_db unprinted so that row fails as not measured, and exits 0. A failed simulation still exits 1. The planted fault itself is now aimed at test_steps_pass, one whole-circuit run at tt, where every step then fails, because four judge runs cost about 20 CPU-minutes of CI.
 
 Sequencer and co-simulation
 ---------------------------
@@ -95,6 +95,9 @@ C1 load slip missed on the drawn core
 
 Enable-drop reference with the clock running
    The enable-drop bench took its idle reference while the clock ran, so the clock buffer's own current sat in the reference and could hide a test path left on (the figure was an absolute difference). With the smoother clock edges the buffer draws about 0.5 uA more, which showed it. The reference is now taken before the clock starts.
+
+Step 0 misjudged under mismatch
+   In CI on b10329c, mismatch sample 5 at tt gave bit 0 for step 0 at 150 mVpp, 2.4 dB inside the window, while every later step passed. The sequencer raised the analog enable together with step 0, so the comparator's bias and its offset storage were still settling during step 0's 4 us reset. The sequencer now runs a warm-up of 32 clocks with the test path on, tap0 selected and the detectors in reset before step 0, and the benches' tone timing moved by 8 us.
 
 Model
 -----

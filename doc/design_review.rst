@@ -133,10 +133,10 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - The block simulations take the core's own pre_layout setting, and the couplings are applied by their phase (Miller theorem in the gain, capacitive ties in the transient).
      - ``model_agreement`` at every corner.
    * - 22
-     - At ss_cold the first step after the analog enable reads the comparator's latch input about 150 mV off, because its reset level and offset storage have not settled 2 us after ten rises, and the sequencer raises ten together with step 0.
-     - medium
-     - Open. The whole-circuit and near-edge benches at ss_cold judged step 0 right. A longer first reset, or a dummy step, would remove the risk and needs a change of the sequencer's timing.
-     - ``whole`` and ``near_edge`` at ss_cold, listed in signoff/pending.
+     - At ss_cold the first step after the analog enable reads the comparator's latch input about 150 mV off, because its reset level and offset storage have not settled 2 us after ten rises, and the sequencer raised ten together with step 0. In CI on b10329c mismatch sample 5 at tt misjudged step 0 at 150 mVpp, 2.4 dB inside the window.
+     - high
+     - The sequencer now turns the test path on for 32 clocks (8 us) with tap0 selected and the detectors in reset before step 0 begins.
+     - ``test_word_agrees_mismatch`` (six samples at tt) and ``near_edge`` at ss_cold; the sequencer bench checks the warm-up clock by clock.
    * - 23
      - At ff_hot the measured edges sit 0.87 dB inside the window against the 1.0 dB budget. The thresholds follow the rppd sheet resistance (-0.46 dB), the reference detector's floating gates leak about 0.2 nA at 85 C so their difference droops 6 to 9% by the strobes (-0.56 and -0.84 dB), and the comparator's first stage has too little headroom (gain 1.25 against 6.4 at tt).
      - medium

@@ -1,10 +1,11 @@
-// Test-mode sequencer of the Helvane VGA. A start pulse from the tester runs
-// eight gain steps of 160 clocks, tap0 first, and each step resets the
-// detectors, lets them acquire, then strobes the comparator against the lower
-// and the upper threshold. A step passes when the tone is above the lower
-// threshold and below the upper one, and the eight bits are held in word once
-// done is set. Dropping test_en or rst_n clears every flop at once, with or
-// without a clock.
+// Test-mode sequencer of the Helvane VGA. A start pulse from the tester turns
+// the test path on for 32 warm-up clocks with tap0 selected and the detectors
+// in reset, then runs eight gain steps of 160 clocks, tap0 first. Each step
+// resets the detectors, lets them acquire, then strobes the comparator against
+// the lower and the upper threshold. A step passes when the tone is above the
+// lower threshold and below the upper one, and the eight bits are held in word
+// once done is set. Dropping test_en or rst_n clears every flop at once, with
+// or without a clock.
 
 `timescale 1ns / 1ps
 
@@ -32,12 +33,18 @@ module helvane_seq (
     localparam int STROBE_UPPER = 144;
     localparam int STEP_LAST    = STEP_CLOCKS - 1;
 
+    // The comparator's bias and offset storage take several microseconds to
+    // settle once the test path is enabled, and step 0 misjudged under mismatch
+    // when its reset began with the enable.
+    localparam int WARM_CLOCKS  = 32;
+
     logic       reset_n;
     logic       start_meta, start_sync, start_last;
     logic       start_rise;
     logic [2:0] step, step_next;
     logic [7:0] count, count_next;
     logic       running_next;
+    logic       warm, warm_next;
     logic       lower;
 
     // Test enable acts as a second asynchronous reset
@@ -61,13 +68,22 @@ module helvane_seq (
     // Step and clock counters
     always_comb begin
         running_next = active;
+        warm_next    = warm;
         step_next    = step;
         count_next   = count;
         if (!active) begin
             if (start_rise) begin
                 running_next = 1'b1;
+                warm_next    = 1'b1;
                 step_next    = '0;
                 count_next   = '0;
+            end
+        end else if (warm) begin
+            if (count == 8'(WARM_CLOCKS - 1)) begin
+                warm_next  = 1'b0;
+                count_next = '0;
+            end else begin
+                count_next = count + 8'd1;
             end
         end else if (count == 8'(STEP_LAST)) begin
             count_next = '0;
@@ -85,6 +101,7 @@ module helvane_seq (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             active  <= 1'b0;
+            warm    <= 1'b0;
             step    <= '0;
             count   <= '0;
             tap     <= '0;
@@ -93,14 +110,15 @@ module helvane_seq (
             strobe  <= 1'b0;
         end else begin
             active  <= running_next;
+            warm    <= warm_next;
             step    <= step_next;
             count   <= count_next;
             tap     <= running_next ? 8'(1 << step_next) : 8'd0;
-            rst_det <= running_next && count_next <= 8'(RESET_LAST);
-            thsel   <= running_next && count_next >= 8'(UPPER_FIRST)
+            rst_det <= running_next && (warm_next || count_next <= 8'(RESET_LAST));
+            thsel   <= running_next && !warm_next && count_next >= 8'(UPPER_FIRST)
                                     && count_next <= 8'(STROBE_UPPER);
-            strobe  <= running_next && (count_next == 8'(STROBE_LOWER)
-                                     || count_next == 8'(STROBE_UPPER));
+            strobe  <= running_next && !warm_next && (count_next == 8'(STROBE_LOWER)
+                                                   || count_next == 8'(STROBE_UPPER));
         end
     end
 
@@ -117,7 +135,7 @@ module helvane_seq (
                 word <= '0;
                 done <= 1'b0;
             end
-        end else begin
+        end else if (!warm) begin
             if (count == 8'(STROBE_LOWER))
                 lower <= cmp;
             if (count == 8'(STROBE_UPPER))

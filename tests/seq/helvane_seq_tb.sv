@@ -6,7 +6,8 @@ module helvane_seq_tb;
 
     localparam real PERIOD_NS   = 250.0;
     localparam int  STEP_CLOCKS = 160;
-    localparam int  RUN_CLOCKS  = 8 * STEP_CLOCKS;
+    localparam int  WARM_CLOCKS = 32;
+    localparam int  RUN_CLOCKS  = WARM_CLOCKS + 8 * STEP_CLOCKS;
     localparam real LOWER_MVPP  = 113.0;
     localparam real UPPER_MVPP  = 226.0;
 
@@ -71,7 +72,7 @@ module helvane_seq_tb;
             fail($sformatf("active %b with tap %b", active, tap));
         if (active === 1'b1) begin
             if (!was_active) begin
-                offset        = 0;
+                offset        = -WARM_CLOCKS;
                 step_seen     = 0;
                 active_clocks = 0;
                 if (word !== 8'd0 || done !== 1'b0)
