@@ -3,7 +3,7 @@ Helvane IF VGA datasheet
 
 Helvane amplifies the 1 to 2 MHz IF of an always-on wake-up receiver with a gain that falls linearly in dB as vctrl rises. It is built on IHP SG13G2 sg13_lv MOS at 1.2 V (1.08 to 1.32 V, -40 to 85 C) and draws 248 uA at tt.
 
-Every figure below is from the schematic: kit transistors and passives, the kit's junction areas, and estimated wire loads. The core has no layout yet, so no figure is from an extracted netlist. Figures at the four corners come from the CI run of ``signoff run signoff/vga.toml`` on commit 0c0e7a9 (report build/signoff/vga/report.json), unless a row names another run.
+This datasheet still describes the first build and its schematic run. Since then the core has been drawn and every bench simulates its extraction, the test path has a threshold string of its own and a four-unit replica, the DAC steps are 2.5 dB, and the sequencer has a warm-up before step 0. The figures of the design as built are in the README's results table, and the rewrite of this datasheet is listed in signoff/pending. Every figure below is from the schematic: kit transistors and passives, the kit's junction areas, and estimated wire loads. Figures at the four corners come from the CI run of ``signoff run signoff/vga.toml`` on commit 0c0e7a9 (report build/signoff/vga/report.json), unless a row names another run.
 
 How it works
 ------------

@@ -6,9 +6,9 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
  inp/inn ─AC─[C1 fixed]─AC─[C2]─AC─[C3]─AC─[C4]─AC─[C5]─AC─[C6 fixed]─┬─► outp/outn (100 fF each)
                              ▲     ▲     ▲     ▲                       │
                              └─────┴─vbridge─────┘                      AC
-            vctrl ──► [mux] ◄── DAC taps ◄──[rppd string]── thresholds ─► [reference detector]
+            vctrl ──► [mux] ◄── DAC taps ◄──[DAC string]   [threshold string] ─► [reference detector]
                                               │                          [signal detector] ◄┘
- iref ──► [bias mirrors] ──► tails, CM, istr  [replica bridge on a replica half-cell]   │
+ iref ──► [bias mirrors] ──► tails, CM, istr  [four-unit replica bridge on a half-cell]  │
                                                                               [latched comparator]
           clk, rst_n, test_en, start ──► [sequencer, SystemVerilog, d_cosim] ◄──────────┘
                                                 └──► word[7:0], done
@@ -16,42 +16,47 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from the whole `signoff run signoff/vga.toml` of the CI run on commit 0c0e7a9 (SIGNOFF OPEN), whose circuits and benches are the ones here. The analog rows are from the schematic (kit transistors and passives, the kit's junction areas, estimated wire loads, no layout). The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every corner.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 618f1b2 (both configurations SIGNOFF PASS), whose circuits and benches are the ones here. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, bias string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
-| dB-linear range (dB) | at least 30 | 65.4 | ss_cold | met, schematic |
-| dB-linear range under mismatch, 8 samples (dB) | at least 30 | 66.3 | tt, sample 5 | met, schematic |
-| gain at the top of the range (dB) | at least 32 | 38.3 | ss_hot | met, schematic |
-| -3 dB bandwidth at the top (MHz) | at least 15 | 26.8 | ss_hot | met, schematic |
-| input-referred noise at 1 MHz at the top (nV/rtHz) | at most 12 | 9.90 | ss_hot | met, schematic |
-| output -1 dB compression at 2 MHz (mVpp) | at least 250 | 510 | ff_hot | met, schematic |
-| supply current, test mode idle (uA) | at most 400 at tt | 248 | tt | met, schematic |
-| test steps that pass (whole circuit, d_cosim) | 8 at tt | 8 | tt | met, schematic |
-| test steps judged | 8 | 8 | every corner | met, schematic |
-| misjudged steps | 0 | 0 | every corner | met, schematic |
-| misjudged steps under mismatch, 6 samples | 0 | 0 | tt, every sample | met, schematic |
-| model against transistors over the range (dB) | at most 0.5 | 0.079 | ss_cold | met, schematic |
+| dB-linear range (dB) | at least 30 | 66.0 | ss_cold | met, extracted core |
+| dB-linear range under mismatch, 8 samples (dB) | at least 30 | 66.3 | tt, sample 3 | met, extracted core |
+| gain at the top of the range (dB) | at least 32 | 36.6 | ss_hot | met, extracted core |
+| -3 dB bandwidth at the top (MHz) | at least 15 | 19.5 | ss_hot | met, extracted core |
+| input-referred noise at 1 MHz at the top (nV/rtHz) | at most 12 | 10.58 | ff_hot | met, extracted core |
+| output -1 dB compression at 2 MHz (mVpp) | at least 250 | 482 | ff_hot | met, extracted core |
+| supply current, test mode idle (uA) | at most 400 at tt | 278.9 | tt | met, extracted core and schematic test path |
+| test steps that pass (whole circuit, d_cosim) | 8 at tt | 8 | tt | met, extracted core |
+| test steps judged | 8 | 8 | every corner | met, extracted core |
+| misjudged steps | 0 | 0 | every corner | met, extracted core |
+| misjudged steps under mismatch, 6 samples | 0 | 0 | tt, every sample | met, extracted core |
+| model against transistors over the range (dB) | at most 0.5 | 0.274 | ff_hot | met, model against the extracted core |
 | sequencer bench failures | 0 | 0 | | met, Icarus |
 | unknown outputs after reset | 0 | 0 | | met, Icarus |
 | routing violations of the sequencer | 0 | 0 | | met, stock flow |
-| setup slack, slow and fast with 5% derate (ns) | at least 0 | 18.5 | slow | met, routed netlist |
-| hold slack, slow and fast with 5% derate (ns) | at least 0 | 0.132 | fast | met, routed netlist |
-| judge: wrong bits at 1.5 dB from each edge | 0 | 0 | every corner | met, schematic |
-| judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, schematic |
-| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0006 | ss_hot | met, schematic |
-| test path current after test_en drops (uA) | at most 2 | 0.12 | ff_hot | met, schematic |
-| replica V_ocm minus the cells' mean (mV) | at most 0.3 at tt | 0.39 | tt | missed, open |
-| stretch: dB-linear range at tt (dB) | at least 40 | 66.9 | tt | met, schematic |
-| stretch: noise at tt (nV/rtHz) | at most 8 | 7.62 | tt | met, schematic |
+| setup slack, slow and fast with 5% derate (ns) | at least 0 | 18.63 | | met, routed netlist |
+| hold slack, slow and fast with 5% derate (ns) | at least 0 | 0.133 | | met, routed netlist |
+| judge: wrong bits at 1.5 dB from each edge | 0 | 0 | every corner | met, extracted core |
+| judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, extracted core |
+| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.866 | ff_hot | met, extracted core |
+| near-edge steps whose bit disagrees with their side | 0 | 0 | every corner | met, extracted core |
+| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0005 | ss_hot | met, extracted core |
+| test path current after test_en drops (uA) | at most 2 | 0.0057 | ss_hot | met, extracted core |
+| replica V_ocm minus the cells' mean (mV) | at most 0.3 at tt | 0.046 | tt | met, extracted core |
+| string source margin over vdsat + 50 mV (mV) | at least 0 | 11.2 | ff_hot | met, extracted core |
+| stretch: dB-linear range at tt (dB) | at least 40 | 66.2 | tt | met, extracted core |
+| stretch: noise at tt (nV/rtHz) | at most 8 | 8.07 | tt | missed, extracted core |
 
-The judge, enable-drop and replica rows are the project's own: the judge bench at 1.5 dB either side of each window edge, the enable drop with the clock stopped, and the replica's V_ocm budget. The stretch rows are printed and gate nothing. The core is not drawn yet, so the rows that the specification sets on extracted transistors are met on the schematic only. That item stays open in `signoff/pending`, which lists every unmet row and unbuilt part, and CI prints it. A whole CI run takes about 26 to 28 minutes on 8 cores (1584 s and 1594 s in the last two runs).
+The judge, near-edge, enable-drop, replica and string rows are the project's own. The stretch rows are printed and gate nothing. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top at tt, ss_cold and ff_hot on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,350 um2; the plot of the drawn core is in doc/). `signoff/pending` lists what is still open: the judge's margin at ff_hot and its misses at two crossings outside CI, the string source at three crossings, the lowest step's input range at ss_cold, first-cut targets of the plan, and the parts not built yet (the sequencer bench around the real-number model, the datasheet of the design as built, and a review of this build's changes). CI prints it.
+
+CI on 8 cores took 1689 s (28 minutes) of wall time and 158.0 CPU-minutes, of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
 
 The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
 ## Commands
 
-The main job runs the whole circuit at typical on the extracted core, with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes about 18 minutes on one core, says so when it starts, and fails only when the run gives no figures:
+The main job draws and extracts the core, runs the whole circuit at typical on it with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes about 6 minutes on one core, says so when it starts, and fails only when the run gives no figures:
 
     make whole
 
@@ -59,7 +64,7 @@ The tests (the measurement code's known-answer tests), which install pytest and 
 
     make test
 
-CI (`.ci/run`) builds the sequencer and the core's layout from source, runs `make test`, and then runs `signoff run` on every configuration in `signoff/`: `vga.toml` (every row of the specification, with the drawn core extracted) and `core.toml` (the drawn core alone, with DRC, LVS and extraction). It prints the open rows and its wall and CPU time.
+CI (`.ci/run`) builds the sequencer, the core's layout and its extraction from source, runs `make test`, and then runs `signoff run` on every configuration in `signoff/`: `vga.toml` (every row of the specification, with the drawn core extracted) and `core.toml` (the drawn core alone, with DRC, LVS and extraction). It prints the open rows and its wall and CPU time.
 
 ## Sign-off
 
@@ -77,4 +82,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | flow/ | the sequencer through the kit's stock OpenROAD flow |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
 | model/ | the real-number model of the cascade (vga_model.sv) and its model bench |
+| layout/ | the core's layout script (KLayout, kit PCells), its plot, and the finger merge of the extraction |
 | doc/ | datasheet, design review and the notes on each design failure |
