@@ -62,19 +62,16 @@ def _finite_list(values, name, length=STEPS):
         values = [float(value) for value in values]
     except (TypeError, ValueError) as error:
         raise BenchError(f"{name}: {error}") from error
-    if len(values) != length or not all(math.isfinite(value) for value in values):
-        raise BenchError(f"{name}: {length} finite values expected")
+    if len(values) != length:
+        raise BenchError(f"{name}: {len(values)} values, {length} expected")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{name}: every value must be finite")
     return values
 
 
 def _positive_list(values, name, length=STEPS):
-    try:
-        values = [float(value) for value in values]
-    except (TypeError, ValueError) as error:
-        raise BenchError(f"{name}: {error}") from error
-    if len(values) != length:
-        raise BenchError(f"{name}: {len(values)} values, {length} expected")
-    if not all(math.isfinite(value) and value > 0 for value in values):
+    values = _finite_list(values, name, length)
+    if not all(value > 0 for value in values):
         raise BenchError(f"{name}: every value must be positive and finite")
     return values
 

@@ -107,26 +107,24 @@ module vga_model #(
         $fclose(handle);
     endtask
 
-    function automatic real lookup(input string name);
+    function automatic real lookup_or_default(input string name, input bit required, input real fallback);
         for (int k = 0; k < file_names.size(); k++) begin
             if (file_names[k] == name) begin
                 file_used[k] = 1;
                 return file_values[k];
             end
         end
-        $fatal(1, "vga_model: no %s in the parameter file", name);
-        return 0;
+        if (required) $fatal(1, "vga_model: no %s in the parameter file", name);
+        return fallback;
+    endfunction
+
+    function automatic real lookup(input string name);
+        return lookup_or_default(name, 1'b1, 0.0);
     endfunction
 
     // Two nodes with no wiring between them have no line
     function automatic real lookup_or_zero(input string name);
-        for (int k = 0; k < file_names.size(); k++) begin
-            if (file_names[k] == name) begin
-                file_used[k] = 1;
-                return file_values[k];
-            end
-        end
-        return 0;
+        return lookup_or_default(name, 1'b0, 0.0);
     endfunction
 
     task automatic load_params(input string path);
