@@ -142,3 +142,8 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - medium
      - Open. Low-leakage reference clamps (a T-switch held at det_bias), more headroom in the first stage, and thresholds set from a voltage across a matched rppd.
      - ``judge_edge_error`` at every corner, listed in signoff/pending.
+   * - 24
+     - The judge under mismatch at ff_hot (four fixed-seed samples, outside CI, commit 618f1b2) gave 15 wrong bits in sample 4. Both edges had moved down by more than 1.5 dB, so a 95 mVpp tone passed at every phase and a 190 mVpp tone failed at six of eight. Samples 1 to 3 gave no wrong bit, and ss_hot gave none in four samples (worst edge 0.83 dB).
+     - high
+     - Open. The mechanisms of row 23 leave the comparator's first stage with a gain of about 1.25 at ff_hot, so the reference followers' and the latch's offsets count several times more than at tt. The fixes of row 23 come first, and the judge's mismatch row then needs ss_hot and ff_hot in CI.
+     - ``signoff sim signoff/vga.toml judge --corner ff_hot --samples 4``, listed in signoff/pending.

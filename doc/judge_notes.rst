@@ -127,3 +127,23 @@ The first two add up to -1.0 dB at the lower edge and -1.3 dB at the upper edge.
 
 At ss_cold the latch input of a step also depends on its place in the run. Levels 0.03 dB apart read 8 mV apart (about 0.1 dB) in two probe runs, so the flips there are good to about 0.1 dB rather than 0.05 dB.
 
+
+Mismatch at the hot corners
+---------------------------
+
+CI runs the judge under mismatch at tt only. The same four fixed-seed samples ran outside CI at ss_hot and ff_hot on commit 618f1b2 (``signoff sim signoff/vga.toml judge --corner C --samples 4``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong bits in samples 1 to 4
+     - Worst edge error by decisions (dB)
+   * - ss_hot
+     - 0, 0, 0, 0
+     - 0.83
+   * - ff_hot
+     - 0, 0, 0, 15
+     - 0.70 (sample 2; samples 1 and 3 found no bracket, sample 4 no flip)
+
+In ff_hot sample 4 both edges moved down by more than 1.5 dB, so the 95 mVpp tone passed at every phase and the 190 mVpp tone failed at six of eight. With the first stage's gain down to about 1.25 at ff_hot, the offsets of the reference followers and of the latch count several times more than at tt. This is open until the first stage, the reference clamps and the thresholds are mended.
