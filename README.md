@@ -16,7 +16,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 618f1b2 (both configurations SIGNOFF PASS), whose circuits and benches are the ones here. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, bias string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit ddcfe85 (both configurations SIGNOFF PASS), whose circuits and benches are the ones here; CI on 618f1b2 gave the same figures. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, bias string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 
 The judge, near-edge, enable-drop, replica and string rows are the project's own. The stretch rows are printed and gate nothing. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top at tt, ss_cold and ff_hot on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,350 um2; the plot of the drawn core is in doc/). `signoff/pending` lists what is still open: the judge's margin at ff_hot, its misses under mismatch at ff_hot and at two crossings (both outside CI), the string source at three crossings, the lowest step's input range at ss_cold, first-cut targets of the plan, and the parts not built yet (the sequencer bench around the real-number model, the datasheet of the design as built, and a review of this build's changes). CI prints it.
 
-CI on 8 cores took 1689 s (28 minutes) of wall time and 158.0 CPU-minutes, of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
+CI on 8 cores took 1717 s (29 minutes) of wall time and 167.5 CPU-minutes on ddcfe85 (1689 s and 158.0 CPU-minutes on 618f1b2), of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
 
 The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
