@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-Besides the four sign-off corners, the specification's ranges allow crossings of process, temperature, supply and passives that no corner covers. The benches of each block ran once at seven of them, outside CI, with the configuration of ``make crossings`` (scripts/crossings.toml, which adds these corners to signoff/vga.toml). The law, noise, compression, supply, string and judge benches ran on commit c030676, whose circuits and benches these are. The core is its merged extraction, as in CI, and the test path, bias string and logic cells are schematic. There is one run at each crossing, without mismatch.
+Besides the four sign-off corners, the specification's ranges allow crossings of process, temperature, supply and passives that no corner covers. The benches of each block ran once at seven of them, outside CI, with the configuration of ``make crossings`` (scripts/crossings.toml, which adds these corners to signoff/vga.toml). The law, noise, compression, supply, string and judge benches ran on commit c030676, and the enable-drop and model benches on commit d60c9fb, whose circuits and benches are the same for each of them. The core is its merged extraction, as in CI, and the test path, bias string and logic cells are schematic. There is one run at each crossing, without mismatch.
 
 Gain core
 ---------
@@ -75,6 +75,47 @@ Gain core
      - 279.5
 
 Every row of the core holds at every crossing. The noise is the tightest: 11.90 nV/rtHz at ff, 85 C, 1.08 V with bcs passives, 0.9% under the 12 nV/rtHz limit (on the extracted core; the specification sets noise on the schematic). The gain at the top there is 34.8 dB, 2.8 dB over its limit, because the hot, fast and low-supply corner has the least headroom for the load resistors.
+
+Enable drop and model
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bridge minus vctrl after the drop (mV)
+     - Test path current after the drop (uA)
+     - Model against the extracted core (dB)
+   * - ff, 85 C, 1.08 V, bcs
+     - 0.0010
+     - 0.0041
+     - 0.269
+   * - ff, -40 C, 1.32 V, bcs
+     - 0.00005
+     - 0.0020
+     - 0.273
+   * - sf, 27 C, 1.2 V
+     - 0.00001
+     - 0.0043
+     - 0.239
+   * - fs, 27 C, 1.2 V
+     - 0.00002
+     - 0.0043
+     - 0.237
+   * - ss, 27 C, 1.08 V, bcs
+     - 0.0002
+     - 0.0039
+     - 0.280
+   * - sf, -40 C, 1.32 V
+     - 0.00001
+     - 0.0042
+     - 0.247
+   * - fs, -40 C, 1.32 V
+     - 0.0001
+     - 0.0034
+     - 0.242
+
+Both hold at every crossing with wide margins (limits 1 mV, 2 uA and 0.5 dB). The whole-circuit and near-edge benches did not run at the crossings, since each takes 5 to 7 CPU-minutes a run.
 
 Test path
 ---------

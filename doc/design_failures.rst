@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut is kept here with its cause and its fix. Figures are from the schematic, at the bench and corner named.
+Each failure met while building the design is kept here with its cause and its fix. Figures are from the schematic, at the bench and corner named, except in the notes on the extracted core and those after it, whose figures are from single bench runs outside CI on the extracted core, or from the CI run that the note names.
 
 Gain core
 ---------

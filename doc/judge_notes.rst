@@ -86,7 +86,7 @@ The 33-step run takes a looser truncation error (trtol = 20 and a 100 ns largest
 Edge errors at the corners
 --------------------------
 
-The judge bench on the extracted core gave these flip levels (worst phase of each edge, in dB from the edge). The limit on judge_edge_error_db is 1.0 dB at every corner.
+The judge bench on the extracted core (test path schematic) gave these flip levels (worst phase of each edge, in dB from the edge) in runs outside CI before commit c030676, and CI on ddcfe85 gave the same judge_edge_error_db at every corner. The limit on judge_edge_error_db is 1.0 dB at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The judge bench on the extracted core gave these flip levels (worst phase of eac
      - 0.87
      - 1
 
-At ff_hot the upper edge keeps only 0.13 dB to the limit. A short run with the inner nodes saved shows three effects there, against tt:
+At ff_hot the upper edge keeps only 0.13 dB to the limit. A short run outside CI before commit c030676, on the extracted core with the inner nodes saved, shows three effects there, against tt:
 
 * The thresholds follow rppd. The lower threshold pair is 33.70 mV apart against 35.55 mV at tt, which moves both edges by -0.46 dB.
 * The reference detector's floating gates droop. refp minus refn loses 6% between the release of rst and the lower strobe and 9% by the upper strobe, a time constant of about 250 us against more than 30 ms at tt. That moves the lower edge by -0.56 dB and the upper edge by -0.84 dB. About 0.2 nA leaves each gate at 85 C, most likely through the off clamps XMS5 to XMS8.

@@ -48,7 +48,7 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 | stretch: dB-linear range at tt (dB) | at least 40 | 66.2 | tt | met, extracted core |
 | stretch: noise at tt (nV/rtHz) | at most 8 | 8.07 | tt | missed, extracted core |
 
-The judge, near-edge, enable-drop, replica and string rows are the project's own. The stretch rows are printed and gate nothing. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top at tt, ss_cold and ff_hot on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,350 um2; the plot of the drawn core is in doc/). `signoff/pending` lists what is still open: the judge's margin at ff_hot, its misses under mismatch at ff_hot and at two crossings (both outside CI), the string source at three crossings, the lowest step's input range at ss_cold, first-cut targets of the plan, and the parts not built yet (the sequencer bench around the real-number model, the datasheet of the design as built, and a review of this build's changes). CI prints it.
+The judge, near-edge, enable-drop, replica and string rows are the project's own. The stretch rows are printed and gate nothing. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top at tt, ss_cold and ff_hot on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,350 um2; the plot of the drawn core is in doc/). `signoff/pending` lists what is still open: the judge's misses under mismatch at ff_hot and at two crossings (both outside CI, with 0.13 dB of margin left at ff_hot in CI), the first judged step's residual error after the warm-up at ss_cold, the string source at three crossings, the lowest step's input range at ss_cold, first-cut targets of the plan, and the parts not built yet (the sequencer bench around the real-number model, the datasheet of the design as built, and a review of this build's changes). CI prints it.
 
 CI on 8 cores took 1717 s (29 minutes) of wall time and 167.5 CPU-minutes on ddcfe85 (1689 s and 158.0 CPU-minutes on 618f1b2), of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
 
