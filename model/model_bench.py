@@ -302,6 +302,17 @@ def gain_error(vctrl, transistor_db, model_db):
     return dict(error_db=float(difference[worst]), worst_v=float(vctrl[inside][worst]), **found)
 
 
+def model_range(vctrl, model_db):
+    """The model's own dB-linear range and its gain at the top, found as the law bench finds the transistors'."""
+    model_db = np.asarray(model_db, dtype=float)
+    if not np.all(np.isfinite(model_db)):
+        raise BenchError("the model gain is not finite")
+    try:
+        return vga_meas.linear_range(vctrl, model_db)
+    except ValueError as error:
+        raise BenchError(f"model sweep: {error}") from error
+
+
 def write_params(path, params, corner):
     with open(path, "w") as handle:
         handle.write(f"# Helvane VGA model parameters at {corner}, from block simulations\n")
@@ -523,6 +534,7 @@ def main():
         raise BenchError(f"transistor sweep: {error}") from error
     model_db, sine = model_gains(root, folder, params_path, vctrl, top_v)
     found = gain_error(vctrl, transistor_db, model_db)
+    own = model_range(vctrl, model_db)
 
     with open(os.path.join(folder, "model_compare.txt"), "w") as handle:
         handle.write("vctrl transistor_db model_db\n")
@@ -536,6 +548,9 @@ def main():
         ("range_db", found["range_db"]),
         ("top_vctrl_v", top_v),
         ("top_error_db", model_db[top] - transistor_db[top]),
+        ("model_range_db", own["range_db"]),
+        ("model_gain_top_db", own["top_gain_db"]),
+        ("model_top_vctrl_v", own["top_v"]),
         ("sine_error_db", sine["sine_gain_db"] - sine["function_gain_db"]),
         ("if_ref_na", params["bridge_if_ref"] * 1e9),
         ("vg_ref_v", params["bridge_vg_ref"]),

@@ -82,6 +82,36 @@ def test_error_rejects_a_short_transistor_sweep():
         model_bench.gain_error(volts[:3], gain[:3], gain[:3])
 
 
+# the model's own range
+
+def test_model_range_is_the_models_own():
+    volts, gain = stepped_law()
+    found = model_bench.model_range(volts, gain - 2.0)
+    assert found["range_db"] == pytest.approx(35.0)
+    assert found["top_v"] == pytest.approx(0.900)
+    assert found["top_gain_db"] == pytest.approx(48.0)
+
+
+def test_model_range_top_follows_a_rising_law():
+    volts, gain = stepped_law()
+    found = model_bench.model_range(volts, gain[::-1])
+    assert found["top_v"] == pytest.approx(volts[::-1][np.argmin(np.abs(volts - 0.900))])
+    assert found["top_gain_db"] == pytest.approx(50.0)
+
+
+def test_model_range_rejects_a_gain_that_is_not_finite():
+    volts, gain = stepped_law()
+    gain[5] = np.inf
+    with pytest.raises(BenchError):
+        model_bench.model_range(volts, gain)
+
+
+def test_model_range_rejects_a_short_sweep():
+    volts, gain = stepped_law()
+    with pytest.raises(BenchError):
+        model_bench.model_range(volts[:3], gain[:3])
+
+
 # bridge law
 
 def synthetic_bridge(ispec=30e-6, slope_n=1.25, v_zero=1.08, g_load=65e-6):
