@@ -47,6 +47,17 @@ meas tran during avg idd from=68u to=73u
 meas tran after avg idd from=81u to=84u
 meas tran bridge_during avg bridge_error from=68u to=73u
 meas tran bridge_after avg bridge_error from=81u to=84u
+* Tap settling: the bridge line at the end of a step's reset (clock 15)
+* against its level late in the same step. Step 0 follows the warm-up, whose
+* tap0 closing moves the line from vctrl, and step 1 moves it by one tap.
+meas tran step0_reset_end find v(xdut.vbridge) at=15.75u
+meas tran step0_late avg v(xdut.vbridge) from=40u to=51u
+meas tran step1_reset_end find v(xdut.vbridge) at=55.75u
+meas tran step1_late avg v(xdut.vbridge) from=72u to=76.5u
+let step0_settle = abs(step0_reset_end - step0_late)
+let step1_settle = abs(step1_reset_end - step1_late)
+let tap_step_mv = (step1_late - step0_late)*1e3
+let tap_settle_mv = 1e3*(step0_settle > step1_settle ? step0_settle : step1_settle)
 let test_active_ua = (during - idle_before)*1e6
 let test_current_ua = abs(after - idle_before)*1e6
 let bridge_during_mv = bridge_during*1e3
@@ -55,5 +66,7 @@ echo "test_active_current_ua = $&test_active_ua"
 echo "test_current_ua = $&test_current_ua"
 echo "bridge_during_mv = $&bridge_during_mv"
 echo "bridge_error_mv = $&bridge_error_mv"
+echo "tap_step_mv = $&tap_step_mv"
+echo "tap_settle_mv = $&tap_settle_mv"
 .endc
 .end
