@@ -48,6 +48,9 @@ Latch offset under mismatch
 Mux leakage from long off switches
    The first mux used long-L NMOS off switches and leaked 2 nA at tt and 11 nA per switch at ff_hot, because the kit's long-channel NMOS has a lower threshold (reverse short-channel effect). The taps now use PMOS-only switches gated by NAND(tap, ten), and the vctrl path is a T-switch. The vctrl pin still leaks 1.18 nA at ff_hot and 1.32 V, 0.18 nA above the 1 nA target of the architecture.
 
+Mux leakage from the on switches
+   That 1.14 nA (judge bench at ff_hot, vctrl = 0) was first put down to the eight off tap switches, but they carry under 0.1 nA there. Operating points of the mux alone at ff_hot, taken device by device, showed gate tunnelling of the two 1 um NMOS switches of the T-switch (0.3 nA each at vctrl = 0) and, at vctrl near vdd, the minimum-size holder on the PMOS middle node (0.5 nA). A longer holder leaks more in this kit's model, as in the first mux. The NMOS switches are now 0.3 um wide, the PMOS switches 0.5 um, and the holder is a stacked pair. The judge bench at ff_hot gives 0.63 nA with the core's bridge gates on the line, and its edges and bits did not move.
+
 Slow hold nodes after the test path powers down
    The idle current was still falling 5 us after ten dropped, because the follower hold nodes discharge slowly. The judge bench now waits 25 us before it averages the idle current over 5 us.
 
