@@ -147,3 +147,8 @@ CI runs the judge under mismatch at tt only. The same four fixed-seed samples ra
      - 0.70 (sample 2; samples 1 and 3 found no bracket, sample 4 no flip)
 
 In ff_hot sample 4 both edges moved down by more than 1.5 dB, so the 95 mVpp tone passed at every phase and the 190 mVpp tone failed at six of eight. With the first stage's gain down to about 1.25 at ff_hot, the offsets of the reference followers and of the latch count several times more than at tt. This is open until the first stage, the reference clamps and the thresholds are mended.
+
+Attempts on the hot-corner judge
+--------------------------------
+
+Longer clamp PMOS (outside CI, on commit 69f92c1). All four PMOS clamps of test_peak went from l = 0.13 um to 0.5 um to cut the reference nodes' leakage at 85 C. The judge bench gave an edge error of 1.307 dB at tt (0.043 dB before) and 8 wrong bits at ff_hot with no flip level. The larger PMOS gates inject more charge when rst falls, and the floating reference nodes keep their share while the signal side's 330 kOhm returns its own to det_bias within about 1 us, so the clamps must stay minimum on both sides. A T-switch would not help either, because the leak comes from the clamp PMOS itself: det_bias sits 70 mV under vdd, so an off PMOS with its gate at vdd is only 70 mV below its own zero-bias state. The clamps can only be turned off harder with det_bias lower, which is the headroom change of review row 23.
