@@ -4,7 +4,7 @@ RTL     := rtl/helvane_seq.sv rtl/helvane_seq_cosim.sv
 VVP     := build/rtl/helvane_seq_cosim.vvp
 PYTHON  ?= python3
 
-.PHONY: all build test whole signoff flow crossings tone-levels plots clean
+.PHONY: all build test whole signoff flow crossings tone-levels plots datasheet-figures clean
 
 all: build test
 
@@ -14,9 +14,10 @@ $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-# pytest and numpy come from PyPI when the machine lacks them
+# pytest, numpy and matplotlib come from PyPI when the machine lacks them
 test: build
-	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
+	$(PYTHON) -c "import pytest, numpy, matplotlib" 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
 	$(PYTHON) -m pytest -q tests
 
 # Whole circuit at typical: the main job
@@ -40,9 +41,13 @@ crossings: build extracted
 tone-levels: build extracted
 	$(PYTHON) scripts/tone_levels.py
 
-# Datasheet curves from the last signoff run
-plots:
+# Datasheet curves and tables from the last signoff run; COMMIT names the commit it built
+plots: layout
 	$(PYTHON) scripts/plots.py
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+
+datasheet-figures:
+	$(PYTHON) scripts/datasheet_figures.py --commit $(COMMIT)
 
 clean:
 	rm -rf build

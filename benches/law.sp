@@ -139,5 +139,15 @@ let vocm_c3 = (v(xcore.o3p) + v(xcore.o3n))/2
 let vocm_c4 = (v(xcore.o4p) + v(xcore.o4n))/2
 let vocm_c5 = (v(xcore.o5p) + v(xcore.o5n))/2
 wrdata law_vocm.txt vocm_c2 vocm_c3 vocm_c4 vocm_c5
+
+* response at the top of the range, for the datasheet
+shell python3 $ROOT/meas/vga_meas.py top law_gain.txt vctrl gain_db top.cmd
+source top.cmd
+setcirc 2
+alter Vctl dc = $&top_v
+ac dec 20 1meg 1g
+let gain_db = vdb(outp,outn)
+let phase_deg = 180/pi*cph(v(outp) - v(outn))
+wrdata law_response.txt gain_db phase_deg
 .endc
 .end

@@ -34,6 +34,8 @@ option method=gear reltol=1e-4
 setplot const
 let supply = 0
 let gain_lin = 0
+let sweep_top_v = 0
+let sweep_range_db = 0
 let step = 0.02
 op
 let const.supply = v(vdd)
@@ -97,6 +99,8 @@ shell python3 $ROOT/meas/vga_meas.py top noise_gain.txt vctrl gain_db top.cmd
 source top.cmd
 setcirc 2
 alter Vctl dc = $&top_v
+let const.sweep_top_v = top_v
+let const.sweep_range_db = range_db
 
 * gain and noise there
 ac lin 1 1meg 1meg
@@ -109,5 +113,46 @@ echo "irn_nv = $&irn_nv"
 * main contributors, found by their nets in the schematic or extracted core
 shell python3 $ROOT/benches/noise_groups.py noise_groups.cmd
 source noise_groups.cmd
+
+* noise every 10 dB of gain down the range, for the datasheet
+* Sourcing the two scripts loaded two circuits of their own, so the core is circuit 3.
+setcirc 3
+setplot const
+let top = 0
+while fine_v[top] < sweep_top_v - 1e-6
+  let top = top + 1
+end
+let sweep_count = floor(sweep_range_db/10) + 1
+let sweep_v = vector(sweep_count)
+let sweep_gain = vector(sweep_count)
+let sweep_irn = vector(sweep_count)
+let k = top
+let m = 0
+while m < sweep_count
+  while fine_g[k] > fine_g[top] - 10*m
+    let k = k + 1
+  end
+  let sweep_v[m] = fine_v[k]
+  let m = m + 1
+end
+let m = 0
+while m < sweep_count
+  alter Vctl dc = sweep_v[m]
+  ac lin 1 1meg 1meg
+  let const.sweep_gain[const.m] = mag(v(outp) - v(outn))
+  destroy $curplot
+  setplot const
+  noise v(outp,outn) Vsp lin 1 1meg 1meg 1
+  let const.sweep_irn[const.m] = 1e9*onoise_spectrum/const.sweep_gain[const.m]
+  destroy $curplot
+  setplot const
+  let m = m + 1
+end
+setplot new
+let vctrl = const.sweep_v
+let gain_db = db(const.sweep_gain)
+let irn_nv = const.sweep_irn
+setscale vctrl
+wrdata noise_sweep.txt gain_db irn_nv
 .endc
 .end

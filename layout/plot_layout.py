@@ -19,5 +19,21 @@ for node in view.each_layer():
     if (node.source_layer, node.source_datatype) in hidden:
         node.visible = False
 
-view.zoom_fit()
-view.save_image("doc/core_layout.png", 900, 900)
+# Title line above the cell and a 100 um scale bar below it
+box = view.active_cellview().cell.dbbox()
+margin = 0.05 * box.height()
+title = pya.Annotation()
+title.p1 = pya.DPoint(box.left, box.top + margin)
+title.p2 = pya.DPoint(box.right, box.top + margin)
+title.fmt = f"vga_core as drawn (GDS), {box.width():.0f} x {box.height():.0f} um"
+title.style = pya.Annotation.StyleLine
+view.insert_annotation(title)
+scale = pya.Annotation()
+scale.p1 = pya.DPoint(box.left, box.bottom - margin)
+scale.p2 = pya.DPoint(box.left + 100, box.bottom - margin)
+scale.fmt = "100 um"
+scale.style = pya.Annotation.StyleRuler
+view.insert_annotation(scale)
+
+view.zoom_box(box.enlarged(0.03 * box.width(), 0.1 * box.height()))
+view.save_image("doc/core_layout.png", 640, 640)
