@@ -76,7 +76,7 @@ The architecture was read, before any design work, by reviewers who had no part 
 Review of the design as built
 -----------------------------
 
-The first build was read again by a reviewer who had no part in it (rows 13 to 18). Row 1's replica figure and row 12's judge rows now come from the benches named below.
+The first build was read again by a reviewer who had no part in it (rows 13 to 18). Rows 19 to 30 were found while the core was drawn and the test mode was closed at the corners, each with its failing case. Row 1's replica figure and row 12's judge rows now come from the benches named below.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,34 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - high
      - Open. The mechanisms of row 23 leave the comparator's first stage with a gain of about 1.25 at ff_hot, so the reference followers' and the latch's offsets count several times more than at tt. The fixes of row 23 come first, and the judge's mismatch row then needs ss_hot and ff_hot in CI.
      - ``signoff sim signoff/vga.toml judge --corner ff_hot --samples 4``, listed in signoff/pending.
+   * - 25
+     - The sequencer's 32-clock warm-up (8 us with rst held) still leaves the comparator's latch input about 27 mV (0.37 dB) off in the first step at ss_cold, measured by the judge bench with rst held 8 us ahead of a step. The judge bench discards a whole step ahead of its cases, so its edge figures leave this out.
+     - medium
+     - Open. The whole and near-edge benches at ss_cold judged step 0 right. The judge bench should mirror the sequencer's warm-up, and the warm-up may need lengthening.
+     - ``near_edge`` and ``test_word_agrees`` at ss_cold, listed in signoff/pending.
+   * - 26
+     - The vctrl pin drew 1.14 nA at ff_hot (judge bench, vctrl = 0 V) against the plan's 1 nA. Device by device the current came from gate tunnelling of the 1 um NMOS switches of the T-switch and, near vdd, from the minimum holder on its PMOS middle node, not from the off tap switches.
+     - low
+     - The NMOS switches are 0.3 um wide, the PMOS switches 0.5 um, and the holder is a stacked pair, which gives 0.63 nA at ff_hot.
+     - ``mux_leakage`` at every corner.
+   * - 27
+     - The settling of the bridge line when tap0 closes at the start of a test, and between taps, had not been measured since the string current grew fourfold and the warm-up was added.
+     - low
+     - Measured in the enable-drop run: the line is within 1 uV of its late level at the end of the reset of step 0 and of step 1 at tt and ss_cold.
+     - ``tap_settling`` at every corner.
+   * - 28
+     - The sequencer's testbench ran around a stand-in with one level for each step, so it never checked the word against the gains that the model shows, and a die whose gain lay outside the window could not be built in it.
+     - medium
+     - The testbench drives vga_model through a real-number model of the test path and checks every bit against the model's own step gains, with dies whose gain lies outside the window on either side, so a bit stuck at 1 or at 0 fails it.
+     - ``sequencer_bench``, and the ``seq_stuck_bit`` fault.
+   * - 29
+     - The C1 load slip moved the transistors' gain but no figure of the model, because the model was only compared with the cascade.
+     - low
+     - The model bench prints the model's own dB-linear range and gain at the top, and a row holds the model's gain at the top to 32 dB.
+     - ``model_gain_at_top``, and the ``c1_load_slip_model`` fault (22.0 dB at ss_hot under it, model bench outside CI).
+   * - 30
+     - The string current source runs in weak inversion (W/L 60) and C6's PMOS source is 28 um2 with L = 2 um, under the rule of row 2 (0.25 V overdrive, 50 um2).
+     - low
+     - None yet. The string source is set by headroom (only this way does it keep its saturation voltage plus 50 mV at the sign-off corners) and C6's source by its output capacitance. C6 sets no V_ocm that the replica must match. The string source's mirror error does reach the replica's V_ocm through the matched sink, and the step gains under mismatch include it.
+     - ``string_source_margin`` and ``test_word_agrees_mismatch``, listed in signoff/pending.
+
