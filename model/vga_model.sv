@@ -90,6 +90,7 @@ module vga_model #(
         int line_number;
         string line;
         string name;
+        string rest;
         real value;
         handle = $fopen(path, "r");
         if (handle == 0) $fatal(1, "vga_model: cannot open %s", path);
@@ -97,7 +98,9 @@ module vga_model #(
         while ($fgets(line, handle)) begin
             line_number++;
             name = "";
-            fields = $sscanf(line, "%s %f", name, value);
+            rest = "";
+            // A third field catches a number with junk after it, such as 1.2x3
+            fields = $sscanf(line, "%s %f %s", name, value, rest);
             if (fields <= 0 || name.len() == 0 || name[0] == "#") continue;
             if (fields != 2) $fatal(1, "vga_model: %s:%0d is not a name and a number", path, line_number);
             file_names.push_back(name);
@@ -204,6 +207,15 @@ module vga_model #(
         real q;
         q = inversion_charge(bridge_x_ref + (v_gate - bridge_vg_ref) / (bridge_n * thermal_v));
         return bridge_ispec / thermal_v * q;
+    endfunction
+
+    // Gate voltage of one bridge unit that is diode-connected and saturated at
+    // forward current I_F = I_spec (q^2 + q), with its source at the cells'
+    // common mode. Valid once ready is set.
+    function automatic real bridge_gate(input real current);
+        real q;
+        q = (-1.0 + $sqrt(1.0 + 4.0 * current / bridge_ispec)) / 2.0;
+        return bridge_vg_ref + (2.0 * q + $ln(q) - bridge_x_ref) * bridge_n * thermal_v;
     endfunction
 
     // cells

@@ -310,9 +310,10 @@ for _index in range(6):
                    f"pair_cw_{_index}": 0, f"cell_cw_{_index}": 0, f"cells_{_index}": 1})
 
 
-def run_model(tmp_path, params, volts, extra_line=None, freq=1e6, sine_vctrl=None):
+def run_model(tmp_path, params, volts, extra_line=None, freq=1e6, sine_vctrl=None, written=None):
     assert shutil.which("iverilog"), "iverilog is needed for the model tests"
-    lines = [f"{name} {value!r}" for name, value in params.items()]
+    written = written or {}
+    lines = [f"{name} {written.get(name, repr(value))}" for name, value in params.items()]
     if extra_line:
         lines.append(extra_line)
     (tmp_path / "params.txt").write_text("# test\n" + "\n".join(lines) + "\n")
@@ -392,6 +393,11 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
 def test_model_stops_on_a_garbled_or_unknown_line(tmp_path):
     assert run_model(tmp_path, SIMPLE, [1.0], extra_line="bridge_gain abc") is None
     assert run_model(tmp_path, SIMPLE, [1.0], extra_line="bridge_gain 2.0") is None
+
+
+def test_model_stops_on_a_number_with_junk_after_it(tmp_path):
+    assert run_model(tmp_path, SIMPLE, [1.0], written={"temp_c": "27"}) is not None
+    assert run_model(tmp_path, SIMPLE, [1.0], written={"temp_c": "27x3"}) is None
 
 
 # wiring of an extracted core, per half circuit
