@@ -109,8 +109,12 @@ def with_warmup(cases):
     return [dict(cases[0], name="warmup")] + list(cases)
 
 
-def stimulus(cases, vdd, bits):
-    """Sequencer lines, tone lines and the control section for one run, the bits run with its idle tail."""
+def stimulus(cases, vdd, bits, loose=None):
+    """Sequencer lines, tone lines and the control section for one run, the bits run with its idle tail.
+
+    The bits run takes the loose truncation error unless loose is False.
+    """
+    loose = bits if loose is None else loose
     cases = with_warmup(cases)
     count = len(cases)
     stop = step_start(count)
@@ -158,8 +162,8 @@ def stimulus(cases, vdd, bits):
         "let offset_scale = 1/zdc",
         "alter vtone_scale dc = $&tone_scale",
         "alter voffset_scale dc = $&offset_scale",
-        *([f"option trtol={BITS_TRTOL}"] if bits else []),
-        f"tran 2n {end:.9g} 0 {BITS_MAX_STEP if bits else MAX_STEP:.3g}",
+        *([f"option trtol={BITS_TRTOL}"] if loose else []),
+        f"tran 2n {end:.9g} 0 {BITS_MAX_STEP if loose else MAX_STEP:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
@@ -191,9 +195,11 @@ def run_deck(root, folder):
     return path
 
 
-def simulate(deck, folder, cases, vdd, bits, tag):
+def simulate(deck, folder, cases, vdd, bits, tag, loose=None):
+    """One run. A loose run that stops on a too small time step is run once more with the probes' settings."""
+    loose = bits if loose is None else loose
     with open(os.path.join(folder, "judge_steps.inc"), "w") as handle:
-        handle.write(stimulus(cases, vdd, bits))
+        handle.write(stimulus(cases, vdd, bits, loose))
     data = os.path.join(folder, "judge.dat")
     if os.path.exists(data):
         os.remove(data)
@@ -203,6 +209,10 @@ def simulate(deck, folder, cases, vdd, bits, tag):
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0 or "judge_done" not in text or not os.path.exists(data):
+        if loose and "Timestep too small" in text:
+            print(f"judge_bench: run {tag} stopped on a too small time step, run again with trtol at "
+                  "its default", file=sys.stderr)
+            return simulate(deck, folder, cases, vdd, bits, f"{tag}_tight", loose=False)
         raise BenchError(f"ngspice failed in run {tag}, see {log}")
     os.replace(data, os.path.join(folder, f"judge_{tag}.dat"))
     return vga_meas.read_table(os.path.join(folder, f"judge_{tag}.dat"))

@@ -14,9 +14,11 @@ XMN3 nmir tenb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; holds the sink off while t
 * string hung from vdd
 * The drop from vdd to base copies C6's load drop (rppd times an iref
 * mirror), so the reference followers sit at outp's common mode and share
-* the signal followers' body effect.
-XRA det_bias vdd vss rppd w=1u l=66u  ; 17 kOhm, detector bias 70 mV under vdd
-XRB thu_p det_bias vss rppd w=1u l=230u  ; 60 kOhm, base 0.36 V under vdd
+* the signal followers' body effect. det_bias sits 120 mV under vdd, which
+* keeps the comparator's input pair out of triode at ff_hot and turns the
+* PMOS clamps off by 120 mV, and leaves its tail 0.29 V at ss_cold.
+XRA det_bias vdd vss rppd w=1u l=113u  ; 29 kOhm, detector bias 120 mV under vdd
+XRB thu_p det_bias vss rppd w=1u l=183u  ; 48 kOhm, base 0.36 V under vdd
 XRU1 thl_p thu_p vss rppd w=2u l={upper_len}  ; upper step, a little longer for the detector law
 XRL1 base thl_p vss rppd w=2u l={unit_len}  ; lower threshold unit
 XRL2 thl_n base vss rppd w=2u l={unit_len}

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -183,6 +184,50 @@ def test_stimulus_puts_a_copy_of_the_first_step_ahead():
     assert f"{first + 2 * judge_bench.STEP + judge_bench.EDGE:.12g} {cases[1]['target'] / 2e3:.12g}" in amp
     ten = [line for line in lines if line.startswith("Vten ")][0]
     assert f"{judge_bench.step_start(3):.12g} 1.2 " in ten
+
+
+class FakeNgspice:
+    """ngspice that stops on its time step in the runs listed, and otherwise writes a table."""
+
+    def __init__(self, stops):
+        self.stops = stops
+        self.loose = []
+
+    def __call__(self, command, cwd, stdout, stderr):
+        with open(os.path.join(cwd, "judge_steps.inc")) as handle:
+            self.loose.append("option trtol=20" in handle.read())
+        if len(self.loose) in self.stops:
+            stdout.write("doAnalyses: TRAN:  Timestep too small; time = 0.000799001\n")
+            return subprocess.CompletedProcess(command, 1)
+        with open(os.path.join(cwd, "judge.dat"), "w") as handle:
+            handle.write("time v(cmp)\n0 0\n1e-6 1.2\n")
+        stdout.write("judge_done\n")
+        return subprocess.CompletedProcess(command, 0)
+
+
+def test_a_loose_run_that_stops_on_its_time_step_runs_again_tight(monkeypatch, tmp_path):
+    fake = FakeNgspice(stops={1})
+    monkeypatch.setattr(judge_bench.subprocess, "run", fake)
+    table = judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=True, tag="bits")
+    assert fake.loose == [True, False]
+    assert list(table["v(cmp)"]) == [0, 1.2]
+    assert (tmp_path / "judge_bits_tight.dat").exists()
+
+
+def test_a_tight_run_that_stops_fails(monkeypatch, tmp_path):
+    fake = FakeNgspice(stops={1, 2})
+    monkeypatch.setattr(judge_bench.subprocess, "run", fake)
+    with pytest.raises(judge_bench.BenchError):
+        judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=True, tag="bits")
+    assert fake.loose == [True, False]
+
+
+def test_a_probe_run_that_stops_is_not_run_again(monkeypatch, tmp_path):
+    fake = FakeNgspice(stops={1})
+    monkeypatch.setattr(judge_bench.subprocess, "run", fake)
+    with pytest.raises(judge_bench.BenchError):
+        judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=False, tag="probe0")
+    assert fake.loose == [False]
 
 
 def test_read_steps_fails_on_a_missing_vector():
