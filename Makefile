@@ -4,7 +4,7 @@ RTL     := rtl/helvane_seq.sv rtl/helvane_seq_cosim.sv
 VVP     := build/rtl/helvane_seq_cosim.vvp
 PYTHON  ?= python3
 
-.PHONY: all build test whole signoff flow crossings tone-levels plots datasheet-figures clean
+.PHONY: all build test whole signoff flow crossings tone-levels plots datasheet-figures model-records clean
 
 all: build test
 
@@ -45,6 +45,10 @@ tone-levels: build extracted
 plots: layout
 	$(PYTHON) scripts/plots.py
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py
+
+# Long records on the model at every corner, outside CI (about 64 CPU-minutes)
+model-records: extracted
+	$(PYTHON) scripts/model_records.py
 
 datasheet-figures:
 	$(PYTHON) scripts/datasheet_figures.py --commit $(COMMIT)
