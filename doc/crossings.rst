@@ -133,47 +133,47 @@ Test path
      - 34.5
      - +0.61
      - +0.20
-     - 4
-     - not found
+     - 0
+     - 0.663
    * - ff, -40 C, 1.32 V, bcs
      - -11.7
      - -1.35
      - -0.36
      - 0
-     - 0.301
+     - 0.317
    * - sf, 27 C, 1.2 V
      - -31.7
      - -0.92
      - -0.28
      - 0
-     - 0.094
+     - 0.076
    * - fs, 27 C, 1.2 V
      - 70.8
      - +0.17
      - +0.05
      - 0
-     - 0.070
+     - 0.059
    * - ss, 27 C, 1.08 V, bcs
      - 35.9
      - -0.06
      - -0.02
      - 0
-     - 1.044
+     - 1.077
    * - sf, -40 C, 1.32 V
      - -59.7
      - -4.01
      - -1.14
      - 0
-     - 0.177
+     - 0.086
    * - fs, -40 C, 1.32 V
      - 40.4
      - -0.90
      - -0.24
      - 0
-     - 0.138
+     - 0.227
 
 Two blocks fall short at a crossing, and both are listed in signoff/pending.
 
-The judge fails at ff, 85 C, 1.08 V with bcs passives. A tone 1.5 dB inside the upper edge (190 mVpp) reads as a fail at four of the eight tone phases, so the upper edge has moved more than 1.5 dB into the window and the flip search finds no level within its bit steps. At ss, 27 C, 1.08 V with bcs passives the worst edge sits 1.044 dB from the window edge, just over the 1.0 dB budget. The causes are the ones measured at ff_hot (review row 23): the reference detector's floating gates leak at 85 C, the comparator's first stage is short of headroom, which 1.08 V makes worse, and the thresholds follow the rppd sheet resistance. The fixes (low-leakage reference clamps, a first stage with more headroom, thresholds set from a voltage across a matched rppd) are not built yet.
+The judge columns are from a second run of the judge bench at every crossing on commit ae29428, after the detector bias moved from 70 to 120 mV under vdd (review row 23). On c030676 the judge failed at ff, 85 C, 1.08 V with bcs passives: a tone 1.5 dB inside the upper edge (190 mVpp) read as a fail at four of the eight tone phases, because the comparator's first stage was in triode and the reference detector's PMOS clamps leaked. It now gives no wrong bit there and its worst edge sits 0.663 dB from the window edge. At ss, 27 C, 1.08 V with bcs passives the worst edge sits 1.077 dB from the window edge (1.044 dB before), just over the 1.0 dB budget, with no wrong bit. Both edges are low there by about 1 dB, most of it because the thresholds follow the rppd sheet resistance, whose fix (thresholds set from a voltage across a matched rppd) is not built.
 
 The string source is short of its saturation voltage plus 50 mV at three crossings: ff, -40 C, 1.32 V (-11.7 mV), sf, 27 C, 1.2 V (-31.7 mV) and sf, -40 C, 1.32 V (-59.7 mV). There the source delivers up to 4% less than its sink, and the replica V_ocm moves by up to 1.14 mV. The source needs vdd minus V_G0 of at least its saturation voltage plus 50 mV. V_G0 follows the NMOS threshold at the cascade's common mode and is highest where the NMOS is slow and the supply high (1.208 V at sf, -40 C, 1.32 V, where vdd minus V_G0 is 112 mV). Two designs were tried (design failures, "String current lost under the string" and "String source short of headroom at the crossings"). A 50u/10u source gave 0.125 V against its 0.109 V saturation voltage at ss_cold. Moving the threshold taps to a string of their own and running a 300u/5u source in deep weak inversion, where its saturation voltage is about 4 kT/q, gave 11 to 43 mV of margin at the four sign-off corners. A PMOS source in weak inversion still needs about 80 mV (4 kT/q) at -40 C plus the 50 mV margin, more than the 112 mV that sf, -40 C, 1.32 V leaves, so no PMOS source between vdd and the string meets the margin there. Meeting it would need the string referred to a node above V_G0, which changes the architecture.

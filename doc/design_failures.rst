@@ -51,6 +51,9 @@ Mux leakage from long off switches
 Mux leakage from the on switches
    That 1.14 nA (judge bench at ff_hot, vctrl = 0) was first put down to the eight off tap switches, but they carry under 0.1 nA there. Operating points of the mux alone at ff_hot, taken device by device, showed gate tunnelling of the two 1 um NMOS switches of the T-switch (0.3 nA each at vctrl = 0) and, at vctrl near vdd, the minimum-size holder on the PMOS middle node (0.5 nA). A longer holder leaks more in this kit's model, as in the first mux. The NMOS switches are now 0.3 um wide, the PMOS switches 0.5 um, and the holder is a stacked pair. The judge bench at ff_hot gives 0.63 nA with the core's bridge gates on the line, and its edges and bits did not move.
 
+Comparator input pair in triode at ff_hot
+   At ff_hot the judge's upper edge sat 0.87 dB inside the window, and at ff, 85 C, 1.08 V with bcs passives a 190 mVpp tone failed at four phases. Operating points of the threshold string, both detectors and the comparator in reset showed the comparator's input pair 52 mV from triode, because its gates follow the detectors a follower's Vgs under det_bias and det_bias sat only 70 mV under vdd. The first stage gave a gain of 1.7 instead of 6.5, and the reference clamps' PMOS, gated at vdd, were off by only 70 mV and leaked at 85 C. Longer clamp PMOS injected more charge at the release and gave 1.3 dB at tt. det_bias now sits 120 mV under vdd (a 100 mV move lost the flip search at ss_cold, where the comparator's tail keeps 0.24 V), and the judge gives 0.133 dB at ff_hot with no wrong bit at the crossings.
+
 Slow hold nodes after the test path powers down
    The idle current was still falling 5 us after ten dropped, because the follower hold nodes discharge slowly. The judge bench now waits 25 us before it averages the idle current over 5 us.
 

@@ -138,15 +138,15 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - The sequencer now turns the test path on for 32 clocks (8 us) with tap0 selected and the detectors in reset before step 0 begins.
      - ``test_word_agrees_mismatch`` (six samples at tt) and ``near_edge`` at ss_cold; the sequencer bench checks the warm-up clock by clock.
    * - 23
-     - At ff_hot the measured edges sit 0.87 dB inside the window against the 1.0 dB budget. The thresholds follow the rppd sheet resistance (-0.46 dB), the reference detector's floating gates leak about 0.2 nA at 85 C so their difference droops 6 to 9% by the strobes (-0.56 and -0.84 dB), and the comparator's first stage has too little headroom (gain 1.25 against 6.4 at tt).
+     - At ff_hot the measured edges sat 0.87 dB inside the window against the 1.0 dB budget (CI on ddcfe85). The thresholds follow the rppd sheet resistance (-0.46 dB), the reference detector's PMOS clamps, gated at vdd with their sources 70 mV under it, leaked about 0.2 nA at 85 C so the reference difference drooped 6 to 9% by the strobes, and the comparator's input pair sat 52 mV from triode (first-stage gain 1.7 against 6.5 at tt).
      - medium
-     - Open. Low-leakage reference clamps (a T-switch held at det_bias), more headroom in the first stage, and thresholds set from a voltage across a matched rppd.
-     - ``judge_edge_error`` at every corner, listed in signoff/pending.
+     - det_bias moved from 70 to 120 mV under vdd, which gives the input pair about 100 mV more and turns the clamps off by 120 mV. The judge bench gives 0.133 dB at ff_hot (commit ae29428). Thresholds set from a voltage across a matched rppd are not built, so at ss, 27 C, 1.08 V with bcs passives the edges still sit 1.077 dB inside (no wrong bit).
+     - ``judge_edge_error`` at every corner; the crossings in doc/crossings.rst, listed in signoff/pending.
    * - 24
-     - The judge under mismatch at ff_hot (four fixed-seed samples, outside CI, commit 618f1b2) gave 15 wrong bits in sample 4. Both edges had moved down by more than 1.5 dB, so a 95 mVpp tone passed at every phase and a 190 mVpp tone failed at six of eight. Samples 1 to 3 gave no wrong bit, and ss_hot gave none in four samples (worst edge 0.83 dB).
+     - The judge under mismatch at ff_hot (four fixed-seed samples, outside CI, commit 618f1b2) gave 15 wrong bits in sample 4. Both edges had moved down by more than 1.5 dB, so a 95 mVpp tone passed at every phase and a 190 mVpp tone failed at six of eight.
      - high
-     - Open. The mechanisms of row 23 leave the comparator's first stage with a gain of about 1.25 at ff_hot, so the reference followers' and the latch's offsets count several times more than at tt. The fixes of row 23 come first, and the judge's mismatch row then needs ss_hot and ff_hot in CI.
-     - ``signoff sim signoff/vga.toml judge --corner ff_hot --samples 4``, listed in signoff/pending.
+     - The fix of row 23. On commit ae29428 the same samples gave no wrong bit at ff_hot (worst edge 0.92 dB) or at ss_hot (worst 0.72 dB). The row in CI still runs mismatch at tt only, because four samples at each hot corner cost about 40 CPU-minutes.
+     - ``signoff sim signoff/vga.toml judge --corner C --samples 4`` outside CI, listed in signoff/pending.
    * - 25
      - The sequencer's 32-clock warm-up (8 us with rst held) still leaves the comparator's latch input about 27 mV (0.37 dB) off in the first step at ss_cold, measured by the judge bench with rst held 8 us ahead of a step. The judge bench discards a whole step ahead of its cases, so its edge figures leave this out.
      - medium

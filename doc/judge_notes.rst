@@ -152,3 +152,36 @@ Attempts on the hot-corner judge
 --------------------------------
 
 Longer clamp PMOS (outside CI, on commit 69f92c1). All four PMOS clamps of test_peak went from l = 0.13 um to 0.5 um to cut the reference nodes' leakage at 85 C. The judge bench gave an edge error of 1.307 dB at tt (0.043 dB before) and 8 wrong bits at ff_hot with no flip level. The larger PMOS gates inject more charge when rst falls, and the floating reference nodes keep their share while the signal side's 330 kOhm returns its own to det_bias within about 1 us, so the clamps must stay minimum on both sides. A T-switch would not help either, because the leak comes from the clamp PMOS itself: det_bias sits 70 mV under vdd, so an off PMOS with its gate at vdd is only 70 mV below its own zero-bias state. The clamps can only be turned off harder with det_bias lower, which is the headroom change of review row 23.
+
+Lower detector bias (outside CI, commit ae29428). At ff_hot the comparator's input pair sat 52 mV from triode (its gates follow the detectors, which sit a follower's Vgs under det_bias, and det_bias was 70 mV under vdd), so the first stage gave a gain of about 1.7 against 6.5 at tt, from operating points of the threshold string, the detectors and the comparator in reset. The PMOS clamps of the reference nodes, with their gates at vdd and their sources at det_bias, were off by only 70 mV. Moving det_bias down by 100 mV (an rppd split of 42 and 34 kOhm) gave 0.303 dB at ff_hot, but the flip search at ss_cold found no bracket for the upper edge, where the comparator's tail keeps only 0.24 V. Moving it by 50 mV (29 and 48 kOhm, base unchanged) keeps the tail at 0.29 V at ss_cold and brings the first stage's gain at ff_hot to about 3.5. The judge bench then gave these worst edge errors, with no wrong bit in any run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (dB)
+     - After (dB)
+   * - tt
+     - 0.043
+     - 0.095
+   * - ss_cold
+     - 0.256
+     - 0.349
+   * - ss_hot
+     - 0.439
+     - 0.454
+   * - ff_hot
+     - 0.866
+     - 0.133
+   * - ss_hot, samples 1 to 4
+     - 0.83 worst
+     - 0.72, 0.43, 0.72, 0.48
+   * - ff, 85 C, 1.08 V, bcs
+     - 4 wrong bits
+     - 0.663
+   * - ss, 27 C, 1.08 V, bcs
+     - 1.044
+     - 1.077
+
+At tt the loose bits run now stops on a too small time step at an upper strobe (ngspice names the iref node), so the bench runs it again with the probes' settings when that happens. The thresholds still follow the rppd sheet resistance, which is most of the 1.077 dB at ss, 27 C, 1.08 V with bcs passives.
+
