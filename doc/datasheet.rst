@@ -104,6 +104,8 @@ The noise at the top is dominated by C1's pair and load and the input rhigh; the
 Curves
 ------
 
+The curves are drawn by ``make plots`` (scripts/plots.py) from the logs and tables of the same CI run as the tables above, and the layout plot from the GDS that ``make layout`` draws.
+
 .. image:: gain_law.png
 
 Gain at 1 MHz against vctrl at the four corners, extracted core (law bench). The dots mark the ends of the dB-linear range.

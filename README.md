@@ -16,7 +16,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit ddcfe85 (both configurations SIGNOFF PASS), whose circuits and benches are the ones here; CI on 618f1b2 gave the same figures. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, bias string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 5f113b7 (both configurations SIGNOFF PASS), whose circuits, benches and model are the ones here; later commits change only documents. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -31,26 +31,31 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 | test steps judged | 8 | 8 | every corner | met, extracted core |
 | misjudged steps | 0 | 0 | every corner | met, extracted core |
 | misjudged steps under mismatch, 6 samples | 0 | 0 | tt, every sample | met, extracted core |
-| model against transistors over the range (dB) | at most 0.5 | 0.274 | ff_hot | met, model against the extracted core |
-| sequencer bench failures | 0 | 0 | | met, Icarus |
+| model against the transistors over the range (dB) | at most 0.5 | 0.274 | ff_hot | met, model against the extracted core |
+| the model's own gain at the top (dB) | at least 32 | 36.5 | ss_hot | met, model |
+| sequencer testbench failures around the model | 0 | 0 | | met, Icarus |
 | unknown outputs after reset | 0 | 0 | | met, Icarus |
 | routing violations of the sequencer | 0 | 0 | | met, stock flow |
 | setup slack, slow and fast with 5% derate (ns) | at least 0 | 18.63 | | met, routed netlist |
 | hold slack, slow and fast with 5% derate (ns) | at least 0 | 0.133 | | met, routed netlist |
 | judge: wrong bits at 1.5 dB from each edge | 0 | 0 | every corner | met, extracted core |
 | judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, extracted core |
-| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.866 | ff_hot | met, extracted core |
+| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.454 | ss_hot | met, extracted core |
 | near-edge steps whose bit disagrees with their side | 0 | 0 | every corner | met, extracted core |
-| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0005 | ss_hot | met, extracted core |
-| test path current after test_en drops (uA) | at most 2 | 0.0057 | ss_hot | met, extracted core |
+| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0023 | ss_cold | met, extracted core |
+| test path current after test_en drops (uA) | at most 2 | 0.0081 | ss_hot | met, extracted core |
+| vctrl pin leakage in normal use, vctrl at 0 V (nA) | at most 1 | 0.63 | ff_hot | met, extracted core |
+| bridge line at the end of a step's reset (mV) | at most 0.1 | 0.002 | ff_hot | met, extracted core |
 | replica V_ocm minus the cells' mean (mV) | at most 0.3 at tt | 0.046 | tt | met, extracted core |
 | string source margin over vdsat + 50 mV (mV) | at least 0 | 11.2 | ff_hot | met, extracted core |
 | stretch: dB-linear range at tt (dB) | at least 40 | 66.2 | tt | met, extracted core |
 | stretch: noise at tt (nV/rtHz) | at most 8 | 8.07 | tt | missed, extracted core |
 
-The judge, near-edge, enable-drop, replica and string rows are the project's own. The stretch rows are printed and gate nothing. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top at tt, ss_cold and ff_hot on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,350 um2; the plot of the drawn core is in doc/). `signoff/pending` lists what is still open: the judge's misses under mismatch at ff_hot and at two crossings (both outside CI, with 0.13 dB of margin left at ff_hot in CI), the first judged step's residual error after the warm-up at ss_cold, the string source at three crossings, the lowest step's input range at ss_cold, first-cut targets of the plan, and the parts not built yet (the sequencer bench around the real-number model, the datasheet of the design as built, and a review of this build's changes). CI prints it.
+The judge, near-edge, enable-drop, leakage, settling, replica, string and model-gain rows are the project's own. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,349 um2).
 
-CI on 8 cores took 1717 s (29 minutes) of wall time and 167.5 CPU-minutes on ddcfe85 (1689 s and 158.0 CPU-minutes on 618f1b2), of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
+`signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.077 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit) and under mismatch at the hot corners (met outside CI, not in CI for its CPU time), the first judged step's residual error after the warm-up at ss_cold, the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
+
+CI on 8 cores took 1695 s (28 minutes) of wall time and 165.7 CPU-minutes on 5f113b7, of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
 
 The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
@@ -60,11 +65,13 @@ The main job draws and extracts the core, runs the whole circuit at typical on i
 
     make whole
 
-The tests (the measurement code's known-answer tests), which install pytest and numpy from PyPI where the machine lacks them:
+The tests (the measurement code's known-answer tests and the model's), which install pytest, numpy and matplotlib from PyPI where the machine lacks them:
 
     make test
 
 CI (`.ci/run`) builds the sequencer, the core's layout and its extraction from source, runs `make test`, and then runs `signoff run` on every configuration in `signoff/`: `vga.toml` (every row of the specification, with the drawn core extracted) and `core.toml` (the drawn core alone, with DRC, LVS and extraction). It prints the open rows and its wall and CPU time.
+
+Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges, `make model-records` runs the long records on the model at every corner (about 64 CPU-minutes, results in doc/model_records.rst), and `make plots` and `make datasheet-figures COMMIT=...` draw the datasheet's curves and tables from the last signoff run.
 
 ## Sign-off
 
@@ -78,9 +85,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | rtl/ | the test sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and their post scripts |
 | meas/ | measurements that the benches use (dB-linear range, Fourier amplitude, OP1dB, window judgement) |
-| tests/ | unit tests of the measurements, the sequencer's Icarus benches, test cases |
+| tests/ | unit tests of the measurements, the sequencer testbench around the models and its reset test, test cases and planted faults |
 | flow/ | the sequencer through the kit's stock OpenROAD flow |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| model/ | the real-number model of the cascade (vga_model.sv) and its model bench |
+| model/ | the real-number models of the cascade (vga_model.sv) and the test path (test_path_model.sv), the model bench and the long records |
 | layout/ | the core's layout script (KLayout, kit PCells), its plot, and the finger merge of the extraction |
-| doc/ | datasheet, design review and the notes on each design failure |
+| doc/ | datasheet with its curves and generated tables, design review, notes on each design failure, the crossings and the judge, records on the model |
