@@ -20,9 +20,13 @@ UPPER_SELECT = 81
 UPPER_STROBE = 144
 EDGE = 1e-9
 
+# The sequencer turns the test path on 32 clocks ahead of step 0, with tap0
+# selected and rst held, and the bench does the same.
+WARM_CLOCKS = 32
+
 TONE_HZ = 1e6
 ENABLE_AT = 1e-6
-FIRST_STEP = 3e-6
+FIRST_STEP = ENABLE_AT + WARM_CLOCKS * CLOCK
 IDLE_WAIT = 25e-6
 IDLE_WINDOW = 5e-6
 MAX_STEP = 50e-9
@@ -89,24 +93,16 @@ def held(values, starts, initial):
     return points
 
 
-def pulse_line(name, cases, first_clock, clocks, vdd):
-    """A line high for `clocks` clocks from clock first_clock of every step."""
+def pulse_line(name, cases, first_clock, clocks, vdd, warm=False):
+    """A line high for `clocks` clocks from clock first_clock of every step, and through the warm-up if warm."""
     points = [(0.0, 0.0)]
     for number in range(len(cases)):
         rise = step_start(number) + first_clock * CLOCK + 0.2e-9
         fall = rise + clocks * CLOCK - EDGE
+        if warm and number == 0:
+            rise = ENABLE_AT + 0.2e-9
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     return [f"V{name} {name}_s 0 {pwl(points)}", f"R{name} {name}_s {name} 200"]
-
-
-def with_warmup(cases):
-    """The cases of a run behind a copy of its first, whose step is simulated and never read.
-
-    At ss_cold the first step after ten rises reads its latch input about
-    150 mV off, and still 27 mV (0.37 dB) off with rst held for 8 us ahead of
-    it. Every step that is read must follow a whole step.
-    """
-    return [dict(cases[0], name="warmup")] + list(cases)
 
 
 def stimulus(cases, vdd, bits, loose=None):
@@ -115,7 +111,6 @@ def stimulus(cases, vdd, bits, loose=None):
     The bits run takes the loose truncation error unless loose is False.
     """
     loose = bits if loose is None else loose
-    cases = with_warmup(cases)
     count = len(cases)
     stop = step_start(count)
     end = stop + (IDLE_WAIT + IDLE_WINDOW if bits else 0.5e-6)
@@ -124,7 +119,7 @@ def stimulus(cases, vdd, bits, loose=None):
     enable = [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + EDGE, vdd), (stop, vdd), (stop + EDGE, 0)]
     lines += [f"Vten ten_s 0 {pwl(enable)}", "Rten ten_s ten 200"]
     lines += [f"Vtenb tenb_s 0 {pwl([(time, vdd - value) for time, value in enable])}", "Rtenb tenb_s tenb 200"]
-    lines += pulse_line("rst", cases, 0, RESET_CLOCKS, vdd)
+    lines += pulse_line("rst", cases, 0, RESET_CLOCKS, vdd, warm=True)
     lines += pulse_line("thsel", cases, UPPER_SELECT, UPPER_STROBE + 1 - UPPER_SELECT, vdd)
     strobe = [(0.0, 0.0)]
     for number in range(count):
@@ -136,7 +131,8 @@ def stimulus(cases, vdd, bits, loose=None):
         points = [(0.0, 0.0)]
         for number in range(tap, count, 8):
             start = step_start(number)
-            points += [(start, 0.0), (start + EDGE, vdd), (start + STEP - EDGE, vdd), (start + STEP, 0.0)]
+            begin = ENABLE_AT if number == 0 else start
+            points += [(begin, 0.0), (begin + EDGE, vdd), (start + STEP - EDGE, vdd), (start + STEP, 0.0)]
         lines += [f"Vtap{tap} tap{tap}_s 0 {pwl(points)}", f"Rtap{tap} tap{tap}_s tap{tap} 200"]
 
     # Tone: a constant level and phase for each step, its phase taken from the release of rst
@@ -225,7 +221,7 @@ def read_steps(table, cases, vdd):
     latch = table[X3P] - table[X3N]
     steps = []
     for number, case in enumerate(cases):
-        start = step_start(number + 1)
+        start = step_start(number)
         release = start + RESET_CLOCKS * CLOCK
         lower_at = start + LOWER_STROBE * CLOCK
         upper_at = start + UPPER_STROBE * CLOCK
@@ -420,7 +416,7 @@ def main():
         wrong += step["bit"] != judge_meas.expected_bit(step["target"])
 
     time = table["time"]
-    stop = step_start(len(cases) + 1)
+    stop = step_start(len(cases))
     active = mean_over(time, table["i(vpath)"], FIRST_STEP, stop)
     idle = mean_over(time, table["i(vpath)"], stop + IDLE_WAIT, stop + IDLE_WAIT + IDLE_WINDOW)
     leak = abs(mean_over(time, table["i(vvctrl)"], stop + IDLE_WAIT, stop + IDLE_WAIT + IDLE_WINDOW))

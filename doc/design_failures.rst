@@ -103,7 +103,7 @@ Enable-drop reference with the clock running
    The enable-drop bench took its idle reference while the clock ran, so the clock buffer's own current sat in the reference and could hide a test path left on (the figure was an absolute difference). With the smoother clock edges the buffer draws about 0.5 uA more, which showed it. The reference is now taken before the clock starts.
 
 Step 0 misjudged under mismatch
-   In CI on b10329c, mismatch sample 5 at tt gave bit 0 for step 0 at 150 mVpp, 2.4 dB inside the window, while every later step passed. The sequencer raised the analog enable together with step 0, so the comparator's bias and its offset storage were still settling during step 0's 4 us reset. The sequencer now runs a warm-up of 32 clocks with the test path on, tap0 selected and the detectors in reset before step 0, and the benches' tone timing moved by 8 us.
+   In CI on b10329c, mismatch sample 5 at tt gave bit 0 for step 0 at 150 mVpp, 2.4 dB inside the window, while every later step passed. The sequencer raised the analog enable together with step 0, so the comparator's bias and its offset storage were still settling during step 0's 4 us reset. The sequencer now runs a warm-up of 32 clocks with the test path on, tap0 selected and the detectors in reset before step 0, and the benches' tone timing moved by 8 us. That warm-up still left 27 mV (0.37 dB) on the first step's latch input at ss_cold until det_bias moved to 120 mV under vdd, after which the judge bench, now started with the same warm-up, reads the first step within 3 mV of the later ones.
 
 Model
 -----

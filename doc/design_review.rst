@@ -148,10 +148,10 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - The fix of row 23. On commit ae29428 the same samples gave no wrong bit at ff_hot (worst edge 0.92 dB) or at ss_hot (worst 0.72 dB). The row in CI still runs mismatch at tt only, because four samples at each hot corner cost about 40 CPU-minutes.
      - ``signoff sim signoff/vga.toml judge --corner C --samples 4`` outside CI, listed in signoff/pending.
    * - 25
-     - The sequencer's 32-clock warm-up (8 us with rst held) still leaves the comparator's latch input about 27 mV (0.37 dB) off in the first step at ss_cold, measured by the judge bench with rst held 8 us ahead of a step. The judge bench discards a whole step ahead of its cases, so its edge figures leave this out.
+     - The sequencer's 32-clock warm-up (8 us with rst held) left the comparator's latch input about 27 mV (0.37 dB) off in the first step at ss_cold, measured by the judge bench with rst held 8 us ahead of a step. The judge bench ran a whole step ahead of its cases instead of the sequencer's warm-up, so its edge figures left this out.
      - medium
-     - Open. The whole and near-edge benches at ss_cold judged step 0 right. The judge bench should mirror the sequencer's warm-up, and the warm-up may need lengthening.
-     - ``near_edge`` and ``test_word_agrees`` at ss_cold, listed in signoff/pending.
+     - With det_bias 120 mV under vdd (row 23) the first step's latch input lies within 3 mV of the later steps at ss_cold. The judge bench now starts with the sequencer's own warm-up and reads every step.
+     - ``judge_edge_error`` and ``judge_decisions`` at every corner, ``near_edge`` and ``test_word_agrees``.
    * - 26
      - The vctrl pin drew 1.14 nA at ff_hot (judge bench, vctrl = 0 V) against the plan's 1 nA. Device by device the current came from gate tunnelling of the 1 um NMOS switches of the T-switch and, near vdd, from the minimum holder on its PMOS middle node, not from the off tap switches.
      - low

@@ -49,7 +49,7 @@ Judge bench
 
 The bench (benches/judge_bench.py with benches/judge.sp) instantiates vga_core and test_path. The tone and C6's offset enter as differential currents into outp and outn, scaled by the output impedance that an AC analysis finds first, so they see the core's own output impedance with 100 fF and the followers on each output. Each step's level is a least-squares sine fit at 1 MHz to the simulator's own time points over the whole periods before each strobe.
 
-The first run has 33 steps: four levels 1.5 dB either side of each edge at eight tone phases, and one step with a 17 mV differential offset at C6's output. Every step holds one constant tone, as the tester does, and every run starts with a copy of its first step that is never read. At ss_cold the first step after ten rises reads its latch input about 150 mV off (0.37 dB off even with rst held for 8 us ahead of it), while a step that follows another step does not. The run gives the bits, the currents and, for every edge and phase, an estimate of the flip level. The estimate is where the latch input (x3p minus x3n, 5 ns ahead of the strobe) crosses zero, on a line in level squared through the two steps that bracket the edge. We read the latch input rather than the second-stage input because the second stage's 0.6 us pole removes most of the 2 MHz detector ripple. At tt the second-stage input still swings the estimates by +/- 0.15 dB with the tone phase, while the latch input agrees with the decisions to within about 0.1 dB.
+The first run has 33 steps: four levels 1.5 dB either side of each edge at eight tone phases, and one step with a 17 mV differential offset at C6's output. Every step holds one constant tone, as the tester does, and every run starts as the sequencer does, with the test path on for 32 clocks (8 us) with tap0 selected and rst held before the first step. With det_bias 70 mV under vdd the first step then read its latch input 27 mV (0.37 dB) off at ss_cold, so the bench ran a whole step ahead of its cases. With det_bias 120 mV under vdd the first step's latch input at ss_cold lies within 3 mV of the seven later steps at the same level (commit d3ee367 with the bench's warm-up), so the bench now reads every step, and the warm-up that it tests is the one of the test. The run gives the bits, the currents and, for every edge and phase, an estimate of the flip level. The estimate is where the latch input (x3p minus x3n, 5 ns ahead of the strobe) crosses zero, on a line in level squared through the two steps that bracket the edge. We read the latch input rather than the second-stage input because the second stage's 0.6 us pole removes most of the 2 MHz detector ripple. At tt the second-stage input still swings the estimates by +/- 0.15 dB with the tone phase, while the latch input agrees with the decisions to within about 0.1 dB.
 
 Probe steps then find the flip level of the worst phase of each edge by decisions. Each round has two steps for every edge under search, at 0.05 dB below and above a centre, with the tone held at the phase under search for the whole step. The upper decision must follow a lower strobe on the same tone, as in the test. With the lower half at the lower edge's level, the upper flip at ff_hot came out 0.14 dB lower. A flip counts as found when a 0 and a 1 lie at most 0.13 dB apart (0.1 dB plus the scatter of the measured levels), and it is their midpoint. After a round that does not bracket it, the next centre comes from the latch input of the bracket's nearer end and its nearest neighbour, on a line in level squared, with the decision threshold taken from the flips already found on that edge. If a round fails on the same side as the one before, the next pair moves at least twice as far.
 

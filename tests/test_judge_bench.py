@@ -174,16 +174,22 @@ def test_stimulus_has_the_sequencer_timing():
     assert "option trtol=20" in judge_bench.stimulus(judge_bench.bit_cases()[:2], 1.2, bits=True)
 
 
-def test_stimulus_puts_a_copy_of_the_first_step_ahead():
+def test_stimulus_warms_up_as_the_sequencer_does():
     cases = judge_bench.probe_cases({"lower": (3, 0.0)}, 0)
     lines = judge_bench.stimulus(cases, 1.2, bits=False).splitlines()
-    amp = [line for line in lines if line.startswith("Vamp")][0]
+    enable = judge_bench.ENABLE_AT
     first = judge_bench.FIRST_STEP
-    assert f"{first + judge_bench.EDGE:.12g} {cases[0]['target'] / 2e3:.12g}" in amp
-    assert f"{first + 2 * judge_bench.STEP:.12g} {cases[0]['target'] / 2e3:.12g}" in amp
-    assert f"{first + 2 * judge_bench.STEP + judge_bench.EDGE:.12g} {cases[1]['target'] / 2e3:.12g}" in amp
+    assert math.isclose(first - enable, 32 * judge_bench.CLOCK)
+    rst = [line for line in lines if line.startswith("Vrst ")][0]
+    release = first + judge_bench.RESET_CLOCKS * judge_bench.CLOCK + 0.2e-9 - judge_bench.EDGE
+    assert f"PWL(0 0 {enable + 0.2e-9:.12g} 0 {enable + 0.2e-9 + judge_bench.EDGE:.12g} 1.2 {release:.12g} 1.2 " in rst
+    tap0 = [line for line in lines if line.startswith("Vtap0 ")][0]
+    assert f"PWL(0 0 {enable:.12g} 0 {enable + judge_bench.EDGE:.12g} 1.2 " in tap0
+    amp = [line for line in lines if line.startswith("Vamp")][0]
+    assert f"{first:.12g} 0 {first + judge_bench.EDGE:.12g} {cases[0]['target'] / 2e3:.12g}" in amp
+    assert f"{first + judge_bench.STEP + judge_bench.EDGE:.12g} {cases[1]['target'] / 2e3:.12g}" in amp
     ten = [line for line in lines if line.startswith("Vten ")][0]
-    assert f"{judge_bench.step_start(3):.12g} 1.2 " in ten
+    assert f"{judge_bench.step_start(len(cases)):.12g} 1.2 " in ten
 
 
 class FakeNgspice:
