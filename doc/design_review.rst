@@ -145,8 +145,8 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 24
      - The judge under mismatch at ff_hot (four fixed-seed samples, outside CI, commit 618f1b2) gave 15 wrong bits in sample 4. Both edges had moved down by more than 1.5 dB, so a 95 mVpp tone passed at every phase and a 190 mVpp tone failed at six of eight.
      - high
-     - The fix of row 23. On commit ae29428 the same samples gave no wrong bit at ff_hot (worst edge 0.92 dB) or at ss_hot (worst 0.72 dB). The row in CI still runs mismatch at tt only, because four samples at each hot corner cost about 40 CPU-minutes.
-     - ``signoff sim signoff/vga.toml judge --corner C --samples 4`` outside CI, listed in signoff/pending.
+     - The fix of row 23. On commit ae29428 the same samples gave no wrong bit at ff_hot (worst edge 0.92 dB) or at ss_hot (worst 0.72 dB). CI now runs the four samples at ff_hot as well as at tt. ss_hot stays outside CI, because its four samples would take CI past its CPU budget.
+     - ``judge_decisions_mismatch`` and ``judge_decisions_mismatch_hot``, and ss_hot outside CI, listed in signoff/pending.
    * - 25
      - The sequencer's 32-clock warm-up (8 us with rst held) left the comparator's latch input about 27 mV (0.37 dB) off in the first step at ss_cold, measured by the judge bench with rst held 8 us ahead of a step. The judge bench ran a whole step ahead of its cases instead of the sequencer's warm-up, so its edge figures left this out.
      - medium
