@@ -58,8 +58,13 @@ clean:
 
 # Core layout from the kit's PCells, written to build/layout/vga_core.gds
 .PHONY: layout extracted
+# The kit's PCell library writes a preprocessed module under a fixed name in the
+# temporary folder and deletes it afterwards, so two builds at once (the planted
+# faults run side by side) each get a folder of their own.
 layout:
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py
+	tmp=$$(mktemp -d) && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # Magic's extraction of the core, with each transistor's fingers merged into one
 # device as the kit's model describes a multi-finger PCell; the benches simulate it

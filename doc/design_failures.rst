@@ -137,3 +137,10 @@ Reference detector offset under mismatch
 
 Near-edge placement beyond saturation
    The near-edge bench stopped at ss_cold, because it gave the lowest step the target 1.5 dB above the upper edge, and that step saturates near 158 mVpp there. The upper-edge targets now go to the four steps with the most gain, the correction follows the measured slope and checks again only the steps that are still off, and the bench fails before the whole run when a step cannot be placed.
+
+Build
+-----
+
+Layout builds racing on the kit's temporary file
+   ``signoff run signoff/vga.toml --release`` on 5f113b7 failed its c1_load_slip_model fault, because that fault's ``make extracted`` could not draw the core. The kit's PCell library writes a preprocessed module as via_stack_code_pre.py in the temporary folder and deletes it after loading, and the two C1 load slip faults drew the core at the same time, so one run deleted the file that the other was reading. CI on the same commit had passed all five faults. ``make layout`` now gives each run a temporary folder of its own (TMPDIR), and two builds at once in two copies both drew the core.
+
