@@ -16,7 +16,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 5f113b7 (both configurations SIGNOFF PASS), whose circuits, benches and model are the ones here; later commits change only documents. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 8e53f9a (both configurations SIGNOFF PASS), whose circuits, benches and model are the ones here; later commits change only documents. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -40,7 +40,8 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 | hold slack, slow and fast with 5% derate (ns) | at least 0 | 0.133 | | met, routed netlist |
 | judge: wrong bits at 1.5 dB from each edge | 0 | 0 | every corner | met, extracted core |
 | judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, extracted core |
-| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.454 | ss_hot | met, extracted core |
+| judge under mismatch at ff_hot, 4 samples | 0 | 0 | ff_hot, every sample | met, extracted core |
+| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.448 | ss_hot | met, extracted core |
 | near-edge steps whose bit disagrees with their side | 0 | 0 | every corner | met, extracted core |
 | bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0023 | ss_cold | met, extracted core |
 | test path current after test_en drops (uA) | at most 2 | 0.0081 | ss_hot | met, extracted core |
@@ -53,9 +54,9 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 
 The judge, near-edge, enable-drop, leakage, settling, replica, string and model-gain rows are the project's own. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,349 um2).
 
-`signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.077 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit) and under mismatch at the hot corners (met outside CI, not in CI for its CPU time), the first judged step's residual error after the warm-up at ss_cold, the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
+`signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.077 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit) and under mismatch at ss_hot (met outside CI, not in CI for its CPU time), the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
 
-CI on 8 cores took 1695 s (28 minutes) of wall time and 165.7 CPU-minutes on 5f113b7, of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
+CI on 8 cores took 1739 s (29 minutes) of wall time and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
 
 The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
