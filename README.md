@@ -56,7 +56,7 @@ The judge, near-edge, enable-drop, leakage, settling, replica, string and model-
 
 `signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.077 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit) and under mismatch at ss_hot (met outside CI, not in CI for its CPU time), the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
 
-CI on 8 cores took 1739 s (29 minutes) of wall time and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the eight judge runs are most.
+CI on 8 cores took 1739 s (29 minutes) of wall time and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the twelve judge runs are most.
 
 The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
