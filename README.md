@@ -78,6 +78,10 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of the r
 
 The project needs `signoff`, the sign-off command installed on the design machine. It runs the benches at the corners and under mismatch, holds each figure to the specification, and compares the project's copy of the locked limits with the lock. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
+## Release
+
+`signoff run signoff/vga.toml --release` ran once, on a clean clone of 8e53f9a after its CI run, and ended SIGNOFF PASS: 29 of 29 rows, 5 of 5 planted faults and the lock (1333 s for the rows). Every row of the specification and of the project is met on the corners that CI runs, so signoff sees nothing open. What stops a release is exactly the items in `signoff/pending`, which are the project's own (keys with no colon) and which signoff does not judge: the judge at one crossing and under mismatch at ss_hot, the lowest step's input range at ss_cold, the string source at three crossings, the mirror rule of the plan, and the independent review of this build's changes. The project cuts no release while they stand. An earlier release run on 5f113b7 failed one planted fault because two fault builds drew the core at once and raced on the kit's temporary file (doc/design_failures.rst, "Layout builds racing on the kit's temporary file"); `make layout` now gives each build its own temporary folder.
+
 ## Layout of the repository
 
 | folder | contents |
