@@ -9,12 +9,12 @@
 * the vctrl pin sees (0.75 nA at ff_hot and vctrl = 0 with 1 um switches), so
 * the switches are narrow. A longer holder leaks more in this kit's model.
 XMN8 vctrl tenb mid_n vss sg13_lv_nmos w=0.3u l=0.13u  ; narrow, its gate current reaches the pin at low vctrl
-XMN9 mid_n tenb vbridge vss sg13_lv_nmos w=0.3u l=0.13u
+XMN9 mid_n tenb vbridge vss sg13_lv_nmos w=0.3u l=0.13u  ; matches XMN8
 XMP8 vctrl ten mid_p vdd sg13_lv_pmos w=0.5u l=0.13u  ; short l, the load is only the bridge gates
-XMP9 mid_p ten vbridge vdd sg13_lv_pmos w=0.5u l=0.13u
+XMP9 mid_p ten vbridge vdd sg13_lv_pmos w=0.5u l=0.13u  ; matches XMP8
 XMP10 mid_n tenb vdd vdd sg13_lv_pmos w=0.5u l=2u  ; holders, small for low leakage in normal use
-XMN10 mid_p ten hold_n vss sg13_lv_nmos w=0.15u l=0.13u  ; stacked pair, a quarter of one device's leakage
-XMN11 hold_n ten vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMN10 mid_p ten hold_n vss sg13_lv_nmos w=0.15u l=0.13u  ; stacked pair, the holder leaked 0.5 nA alone at ff_hot
+XMN11 hold_n ten vss vss sg13_lv_nmos w=0.15u l=0.13u  ; lower device of the stack
 
 * tap gates
 * PMOS only, because every tap sits near V_G0 (about 0.95 V), where a PMOS

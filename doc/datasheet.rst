@@ -12,9 +12,9 @@ The cascade has six differential cells, AC-coupled through cap_cmim with their i
 
     A = gm_in / (gm_d + g_o + 2 g_b(vctrl))
 
-and once 2 g_b is a few times gm_d the gain falls by 20 log10(e)/(n V_T) for each volt, about 260 dB/V per cell at 27 C. C2 is three copies of the controlled cell in parallel for noise, so its law matches the others. C6 is a resistor-loaded pair with 20 dB of gain that takes the output swing, so no bridge sees a large signal. Every bias is mirrored from iref, and there is no feedback amplifier and no self-biased block.
+and once 2 g_b is a few times gm_d the gain falls by 20 log10(e)/(n V_T) for each volt, about 260 dB/V per cell at 27 C for n = 1.3 (the model bench fits n = 1.21 at tt). C2 is three copies of the controlled cell in parallel for noise, so its law matches the others. C6 is a resistor-loaded pair with 20 dB of gain that takes the output swing, so no bridge sees a large signal. Every bias is mirrored from iref, and there is no feedback amplifier and no self-biased block.
 
-The test mode sets eight gain steps from a DAC of seven rppd units hung on the gate of a replica bridge. The replica is four bridge units, placed in common centroid among the bridges, diode-connected on a half-cell built from the controlled cells' unit devices. It carries the string current (6.7 uA at tt), and a matched mirror takes that current back out of the half-cell, so the half-cell's diode carries the cells' diode current. The replica's gate V_G0 therefore follows the bridge threshold, the common mode and vdd, and so do the taps. A signal detector on outp and outn and an identical reference detector on DC taps of a threshold string feed a latched comparator, which the sequencer strobes against the lower and the upper edge of the window in every step.
+The test mode sets eight gain steps from a DAC of seven rppd units hung on the gate of a replica bridge. The replica is four bridge units, placed in common centroid among the bridges, diode-connected on a half-cell built from the controlled cells' unit devices. It carries the string current (6.73 uA at tt in the string bench on the extracted core, CI on 8e53f9a), and a matched mirror takes that current back out of the half-cell, so the half-cell's diode carries the cells' diode current. The replica's gate V_G0 therefore follows the bridge threshold, the common mode and vdd, and so do the taps. A signal detector on outp and outn and an identical reference detector on DC taps of a threshold string feed a latched comparator, which the sequencer strobes against the lower and the upper edge of the window in every step.
 
 Pins
 ----
@@ -92,7 +92,7 @@ The split below is the design's, from the mirror ratios at iref = 10 uA, and sum
    * - DAC string source and its reference branch (kept on in normal use)
      - 13.4
    * - test path while active (detectors, comparator, threshold string)
-     - about 43, off in normal use
+     - off in normal use, measured while active in the table below
 
 Performance
 -----------

@@ -49,10 +49,13 @@ Mux leakage from long off switches
    The first mux used long-L NMOS off switches and leaked 2 nA at tt and 11 nA per switch at ff_hot, because the kit's long-channel NMOS has a lower threshold (reverse short-channel effect). The taps now use PMOS-only switches gated by NAND(tap, ten), and the vctrl path is a T-switch. The vctrl pin still leaks 1.18 nA at ff_hot and 1.32 V, 0.18 nA above the 1 nA target of the architecture.
 
 Mux leakage from the on switches
-   That 1.14 nA (judge bench at ff_hot, vctrl = 0) was first put down to the eight off tap switches, but they carry under 0.1 nA there. Operating points of the mux alone at ff_hot, taken device by device, showed gate tunnelling of the two 1 um NMOS switches of the T-switch (0.3 nA each at vctrl = 0) and, at vctrl near vdd, the minimum-size holder on the PMOS middle node (0.5 nA). A longer holder leaks more in this kit's model, as in the first mux. The NMOS switches are now 0.3 um wide, the PMOS switches 0.5 um, and the holder is a stacked pair. The judge bench at ff_hot gives 0.63 nA with the core's bridge gates on the line, and its edges and bits did not move.
+   That 1.14 nA (judge bench at ff_hot, vctrl = 0, extracted core and schematic test path, CI on ddcfe85) was first put down to the eight off tap switches, but they carry under 0.1 nA there. Operating points of the mux alone (schematic) at ff_hot, taken device by device outside CI, showed gate tunnelling of the two 1 um NMOS switches of the T-switch (0.3 nA each at vctrl = 0) and, at vctrl near vdd, the minimum-size holder on the PMOS middle node (0.5 nA). A longer holder leaks more in this kit's model, as in the first mux. The NMOS switches are now 0.3 um wide, the PMOS switches 0.5 um, and the holder is a stacked pair. The judge bench at ff_hot gives 0.63 nA with the core's bridge gates on the line (outside CI on 69f92c1, and CI on 8e53f9a), and its edges and bits did not move.
+
+Judge bits run stopping on its time step
+   After det_bias moved, the judge bench's long bits run at tt stopped twice with a too small time step at an upper strobe (ngspice named the iref node), at 799 us and at 919 us, outside CI on copies of ae29428. That run takes a loose truncation error (trtol = 20, 100 ns largest step) to save time points. The bench now runs it once more with the probes' settings when it stops that way, and a test with a stand-in simulator checks that only a loose run is repeated. The cause in the deck, if any, is not found.
 
 Comparator input pair in triode at ff_hot
-   At ff_hot the judge's upper edge sat 0.87 dB inside the window, and at ff, 85 C, 1.08 V with bcs passives a 190 mVpp tone failed at four phases. Operating points of the threshold string, both detectors and the comparator in reset showed the comparator's input pair 52 mV from triode, because its gates follow the detectors a follower's Vgs under det_bias and det_bias sat only 70 mV under vdd. The first stage gave a gain of 1.7 instead of 6.5, and the reference clamps' PMOS, gated at vdd, were off by only 70 mV and leaked at 85 C. Longer clamp PMOS injected more charge at the release and gave 1.3 dB at tt. det_bias now sits 120 mV under vdd (a 100 mV move lost the flip search at ss_cold, where the comparator's tail keeps 0.24 V), and the judge gives 0.133 dB at ff_hot with no wrong bit at the crossings.
+   At ff_hot the judge's upper edge sat 0.87 dB inside the window (CI on ddcfe85), and at ff, 85 C, 1.08 V with bcs passives a 190 mVpp tone failed at four phases (crossings on c030676), both on the extracted core with the test path schematic. Operating points of the threshold string, both detectors and the comparator in reset (schematic, outside CI) showed the comparator's input pair 52 mV from triode, because its gates follow the detectors a follower's Vgs under det_bias and det_bias sat only 70 mV under vdd. The first stage gave a gain of 1.7 instead of 6.5, and the reference clamps' PMOS, gated at vdd, were off by only 70 mV and leaked at 85 C. Longer clamp PMOS injected more charge at the release and gave 1.3 dB at tt. det_bias now sits 120 mV under vdd (a 100 mV move lost the flip search at ss_cold, where the comparator's tail keeps 0.24 V), and the judge bench gives 0.132 dB at ff_hot (CI on 8e53f9a) with no wrong bit at the crossings (doc/crossings.rst).
 
 Slow hold nodes after the test path powers down
    The idle current was still falling 5 us after ten dropped, because the follower hold nodes discharge slowly. The judge bench now waits 25 us before it averages the idle current over 5 us.
@@ -122,6 +125,12 @@ Extracted couplings taken to ground
 
 Device parasitics counted twice
    On the merged extraction the model fell 0.45 dB below the cascade at the top at ss_cold. The blocks behind the model's parameters used the kit's default pre_layout=1, which adds an allowance for overlap and fringe capacitance, while the extraction sets pre_layout=0 and holds that capacitance itself. Without its wiring the extracted core gives 0.58 dB more gain than the schematic at every vctrl at tt. The block simulations now take the core's own pre_layout setting, and the model agrees within 0.24 dB at ss_cold.
+
+Replica gate from the bridge law at zero drain-source voltage
+   The first test-path model took V_G0 from the VGA model's bridge law at the replica's current, and tap0 read 31.9 dB instead of 42.3 dB in the sequencer testbench at tt. The law is fitted at zero drain-source voltage for the bridge's conductance, while the diode-connected replica runs saturated, which puts its gate 17.5 mV lower at the same current. The test-path model adds a fixed offset, the string bench's vg0_v at tt minus the law there (CI on ddcfe85), and the offset stays within 4 mV of it at the other corners (-18.4 to -13.7 mV).
+
+Model parameter file read loosely
+   The model read a number followed by other characters (1.2x3) as 1.2 and went on. It now takes a third field on every line and stops when one is there, and a test writes such a line.
 
 Test steps
 ----------

@@ -140,27 +140,27 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 23
      - At ff_hot the measured edges sat 0.87 dB inside the window against the 1.0 dB budget (CI on ddcfe85). The thresholds follow the rppd sheet resistance (-0.46 dB), the reference detector's PMOS clamps, gated at vdd with their sources 70 mV under it, leaked about 0.2 nA at 85 C so the reference difference drooped 6 to 9% by the strobes, and the comparator's input pair sat 52 mV from triode (first-stage gain 1.7 against 6.5 at tt).
      - medium
-     - det_bias moved from 70 to 120 mV under vdd, which gives the input pair about 100 mV more and turns the clamps off by 120 mV. The judge bench gives 0.133 dB at ff_hot (commit ae29428). Thresholds set from a voltage across a matched rppd are not built, so at ss, 27 C, 1.08 V with bcs passives the edges still sit 1.077 dB inside (no wrong bit).
+     - det_bias moved from 70 to 120 mV under vdd, which gives the input pair about 100 mV more and turns the clamps off by 120 mV. The judge bench gives 0.132 dB at ff_hot (extracted core, CI on 8e53f9a). Thresholds set from a voltage across a matched rppd are not built, so at ss, 27 C, 1.08 V with bcs passives the edges still sit 1.077 dB inside (no wrong bit).
      - ``judge_edge_error`` at every corner; the crossings in doc/crossings.rst, listed in signoff/pending.
    * - 24
      - The judge under mismatch at ff_hot (four fixed-seed samples, outside CI, commit 618f1b2) gave 15 wrong bits in sample 4. Both edges had moved down by more than 1.5 dB, so a 95 mVpp tone passed at every phase and a 190 mVpp tone failed at six of eight.
      - high
      - The fix of row 23. On commit ae29428 the same samples gave no wrong bit at ff_hot (worst edge 0.92 dB) or at ss_hot (worst 0.72 dB). CI now runs the four samples at ff_hot as well as at tt. ss_hot stays outside CI, because its four samples would take CI past its CPU budget.
-     - ``judge_decisions_mismatch`` and ``judge_decisions_mismatch_hot``, and ss_hot outside CI, listed in signoff/pending.
+     - ``judge_decisions_mismatch`` and ``judge_decisions_mismatch_hot``, and ss_hot outside CI (judge notes, "Lower detector bias").
    * - 25
      - The sequencer's 32-clock warm-up (8 us with rst held) left the comparator's latch input about 27 mV (0.37 dB) off in the first step at ss_cold, measured by the judge bench with rst held 8 us ahead of a step. The judge bench ran a whole step ahead of its cases instead of the sequencer's warm-up, so its edge figures left this out.
      - medium
      - With det_bias 120 mV under vdd (row 23) the first step's latch input lies within 3 mV of the later steps at ss_cold. The judge bench now starts with the sequencer's own warm-up and reads every step.
      - ``judge_edge_error`` and ``judge_decisions`` at every corner, ``near_edge`` and ``test_word_agrees``.
    * - 26
-     - The vctrl pin drew 1.14 nA at ff_hot (judge bench, vctrl = 0 V) against the plan's 1 nA. Device by device the current came from gate tunnelling of the 1 um NMOS switches of the T-switch and, near vdd, from the minimum holder on its PMOS middle node, not from the off tap switches.
+     - The vctrl pin drew 1.14 nA at ff_hot (judge bench, vctrl = 0 V, extracted core, CI on ddcfe85) against the plan's 1 nA. Device by device the current came from gate tunnelling of the 1 um NMOS switches of the T-switch and, near vdd, from the minimum holder on its PMOS middle node, not from the off tap switches.
      - low
-     - The NMOS switches are 0.3 um wide, the PMOS switches 0.5 um, and the holder is a stacked pair, which gives 0.63 nA at ff_hot.
+     - The NMOS switches are 0.3 um wide, the PMOS switches 0.5 um, and the holder is a stacked pair, which gives 0.63 nA at ff_hot (CI on 8e53f9a).
      - ``mux_leakage`` at every corner.
    * - 27
      - The settling of the bridge line when tap0 closes at the start of a test, and between taps, had not been measured since the string current grew fourfold and the warm-up was added.
      - low
-     - Measured in the enable-drop run: the line is within 1 uV of its late level at the end of the reset of step 0 and of step 1 at tt and ss_cold.
+     - Measured in the enable-drop run on the extracted core: the line is within 2 uV of its late level at the end of the reset of step 0 and of step 1 at every corner (CI on 8e53f9a).
      - ``tap_settling`` at every corner.
    * - 28
      - The sequencer's testbench ran around a stand-in with one level for each step, so it never checked the word against the gains that the model shows, and a die whose gain lay outside the window could not be built in it.
@@ -171,7 +171,7 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - The C1 load slip moved the transistors' gain but no figure of the model, because the model was only compared with the cascade.
      - low
      - The model bench prints the model's own dB-linear range and gain at the top, and a row holds the model's gain at the top to 32 dB.
-     - ``model_gain_at_top``, and the ``c1_load_slip_model`` fault (22.0 dB at ss_hot under it, model bench outside CI).
+     - ``model_gain_at_top``, and the ``c1_load_slip_model`` fault (22.0 dB at ss_hot under it, model bench outside CI on b05b9de, model from block simulations).
    * - 30
      - The string current source runs in weak inversion (W/L 60) and C6's PMOS source is 28 um2 with L = 2 um, under the rule of row 2 (0.25 V overdrive, 50 um2).
      - low

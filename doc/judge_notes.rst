@@ -1,7 +1,7 @@
 Judge notes
 ===========
 
-The judging half of the test path has its own threshold string (test_threshold), two follower detectors built as copies of each other up to their gates (test_peak), and the offset-stored comparator. The judge bench runs them on the real core at each corner. Figures here are from the schematic at tt unless a corner is named.
+The judging half of the test path has its own threshold string (test_threshold), two follower detectors built as copies of each other up to their gates (test_peak), and the offset-stored comparator. The judge bench runs them on the extracted core at each corner, with the test path schematic. Figures here are from that bench, or from operating points of the test-path cells alone (schematic), at tt unless a corner is named, and each section names its run.
 
 Threshold string
 ----------------

@@ -54,7 +54,7 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 
 The judge, near-edge, enable-drop, leakage, settling, replica, string and model-gain rows are the project's own. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,349 um2).
 
-`signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.077 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit) and under mismatch at ss_hot (met outside CI, not in CI for its CPU time), the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
+The judge's mismatch samples at ss_hot run outside CI, because they would take CI past its CPU budget. On ae29428 they gave no wrong bit (worst edge 0.72 dB, doc/judge_notes.rst). `signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.077 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit), the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
 
 CI on 8 cores took 1739 s (29 minutes) of wall time and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the twelve judge runs are most.
 
@@ -80,7 +80,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Release
 
-`signoff run signoff/vga.toml --release` ran once, on a clean clone of 8e53f9a after its CI run, and ended SIGNOFF PASS: 29 of 29 rows, 5 of 5 planted faults and the lock (1333 s for the rows). Every row of the specification and of the project is met on the corners that CI runs, so signoff sees nothing open. What stops a release is exactly the items in `signoff/pending`, which are the project's own (keys with no colon) and which signoff does not judge: the judge at one crossing and under mismatch at ss_hot, the lowest step's input range at ss_cold, the string source at three crossings, the mirror rule of the plan, and the independent review of this build's changes. The project cuts no release while they stand. An earlier release run on 5f113b7 failed one planted fault because two fault builds drew the core at once and raced on the kit's temporary file (doc/design_failures.rst, "Layout builds racing on the kit's temporary file"); `make layout` now gives each build its own temporary folder.
+`signoff run signoff/vga.toml --release` ran once, on a clean clone of 8e53f9a after its CI run, and ended SIGNOFF PASS: 29 of 29 rows, 5 of 5 planted faults and the lock (1333 s for the rows). Every row of the specification and of the project is met on the corners that CI runs, so signoff sees nothing open. What stops a release is exactly the items in `signoff/pending`, which are the project's own (keys with no colon) and which signoff does not judge: the judge at one crossing, the lowest step's input range at ss_cold, the string source at three crossings, the mirror rule of the plan, and the independent review of this build's changes. The project cuts no release while they stand. An earlier release run on 5f113b7 failed one planted fault because two fault builds drew the core at once and raced on the kit's temporary file (doc/design_failures.rst, "Layout builds racing on the kit's temporary file"); `make layout` now gives each build its own temporary folder.
 
 ## Layout of the repository
 
