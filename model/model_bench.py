@@ -485,7 +485,7 @@ def model_gains(root, folder, params_path, vctrl, sine_vctrl):
     if os.path.exists(result):
         os.remove(result)
     binary = os.path.join(folder, "model_gain.vvp")
-    run(["iverilog", "-g2012", "-o", binary, os.path.join(root, "model", "vga_model.sv"),
+    run(["iverilog", "-g2012", "-grelative-include", "-o", binary, os.path.join(root, "model", "vga_model.sv"),
          os.path.join(root, "model", "vga_model_gain_tb.sv")], folder, "iverilog.log")
     log = run(["vvp", "-n", binary, f"+vga_params={params_path}", f"+points={points}", f"+out={result}",
                f"+sine_vctrl={sine_vctrl:.6f}"], folder, "vvp.log")

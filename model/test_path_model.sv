@@ -53,53 +53,7 @@ module test_path_model #(
 
     // parameter file
 
-    string file_names[$];
-    real file_values[$];
-    bit file_used[$];
-
-    // A line is blank, a comment, or a name and a number with an optional comment after them
-    task automatic read_file(input string path);
-        int handle;
-        int line_number;
-        int fields;
-        int cut;
-        string line;
-        string name;
-        string number;
-        string extra;
-        real value;
-        handle = $fopen(path, "r");
-        if (handle == 0) $fatal(1, "test_path_model: cannot open %s", path);
-        line_number = 0;
-        while ($fgets(line, handle)) begin
-            line_number++;
-            for (cut = 0; cut < line.len() && line[cut] != "#"; cut++) ;
-            if (cut < line.len()) line = line.substr(0, cut - 1);
-            name = "";
-            number = "";
-            fields = $sscanf(line, "%s %s %s", name, number, extra);
-            if (fields <= 0 || name.len() == 0) continue;
-            if (fields != 2 || $sscanf(number, "%f%s", value, extra) != 1)
-                $fatal(1, "test_path_model: %s:%0d is not a name and a number", path, line_number);
-            foreach (file_names[k])
-                if (file_names[k] == name) $fatal(1, "test_path_model: %s given twice in %s", name, path);
-            file_names.push_back(name);
-            file_values.push_back(value);
-            file_used.push_back(0);
-        end
-        $fclose(handle);
-    endtask
-
-    function automatic real lookup(input string name);
-        foreach (file_names[k]) begin
-            if (file_names[k] == name) begin
-                file_used[k] = 1;
-                return file_values[k];
-            end
-        end
-        $fatal(1, "test_path_model: no %s in the parameter file", name);
-        return 0.0;
-    endfunction
+`include "param_file.svh"
 
     task automatic load_params(input string path);
         read_file(path);
@@ -114,8 +68,7 @@ module test_path_model #(
         flip_freq = lookup("flip_freq");
         comparator_tau = lookup("comparator_tau");
         comparator_delay = lookup("comparator_delay");
-        foreach (file_names[k])
-            if (!file_used[k]) $fatal(1, "test_path_model: unknown parameter %s", file_names[k]);
+        check_all_used();
 
         if (string_current <= 0) $fatal(1, "test_path_model: string_current must be positive");
         for (int k = 1; k < taps; k++)

@@ -80,50 +80,7 @@ module vga_model #(
 
     // parameter file
 
-    string file_names[$];
-    real file_values[$];
-    bit file_used[$];
-
-    task automatic read_file(input string path);
-        int handle;
-        int fields;
-        int line_number;
-        string line;
-        string name;
-        string rest;
-        real value;
-        handle = $fopen(path, "r");
-        if (handle == 0) $fatal(1, "vga_model: cannot open %s", path);
-        line_number = 0;
-        while ($fgets(line, handle)) begin
-            line_number++;
-            name = "";
-            rest = "";
-            // A third field catches a number with junk after it, such as 1.2x3
-            fields = $sscanf(line, "%s %f %s", name, value, rest);
-            if (fields <= 0 || name.len() == 0 || name[0] == "#") continue;
-            if (fields != 2) $fatal(1, "vga_model: %s:%0d is not a name and a number", path, line_number);
-            file_names.push_back(name);
-            file_values.push_back(value);
-            file_used.push_back(0);
-        end
-        $fclose(handle);
-    endtask
-
-    function automatic real lookup_or_default(input string name, input bit required, input real fallback);
-        for (int k = 0; k < file_names.size(); k++) begin
-            if (file_names[k] == name) begin
-                file_used[k] = 1;
-                return file_values[k];
-            end
-        end
-        if (required) $fatal(1, "vga_model: no %s in the parameter file", name);
-        return fallback;
-    endfunction
-
-    function automatic real lookup(input string name);
-        return lookup_or_default(name, 1'b1, 0.0);
-    endfunction
+`include "param_file.svh"
 
     // Two nodes with no wiring between them have no line
     function automatic real lookup_or_zero(input string name);
@@ -170,9 +127,7 @@ module vga_model #(
                 couple[second][first] = couple[first][second];
             end
         end
-        // A name that nothing reads is a typo or a file for another model
-        for (int k = 0; k < file_names.size(); k++)
-            if (!file_used[k]) $fatal(1, "vga_model: unknown parameter %s", file_names[k]);
+        check_all_used();
     endtask
 
     task automatic check_params();

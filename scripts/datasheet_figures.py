@@ -11,6 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import doc_tables  # noqa: E402
 from plots import CORNERS, STEPS, PlotError, read_figures  # noqa: E402
 
 EXTRACTED = "extracted"
@@ -121,14 +122,7 @@ def step_sigma(samples):
 
 
 def table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append("   :widths: " + " ".join(str(width) for width in widths))
-    lines.append("")
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
+    return doc_tables.list_table(header, rows, widths) + [""]
 
 
 def corner_table(run):

@@ -10,7 +10,6 @@ import resource
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -18,9 +17,9 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 from meas import vga_meas  # noqa: E402
+import doc_tables  # noqa: E402
 
 CONFIG = "signoff/vga.toml"
-LIMITS = "signoff/vga.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SCRIPT = "scripts/model_records.py"
 COMMAND = "make model-records"
@@ -224,12 +223,10 @@ def read_params(path):
 
 
 def spec_limit(name, key):
-    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
-        specs = tomllib.load(handle).get("spec", [])
-    for spec in specs:
-        if spec.get("name") == name and key in spec:
-            return float(spec[key])
-    raise RecordError(f"{LIMITS} has no {key} for {name}")
+    try:
+        return doc_tables.spec_limit(name, key)
+    except KeyError as error:
+        raise RecordError(str(error)) from error
 
 
 # runs
@@ -254,7 +251,7 @@ def compile_benches(out):
     gain_vvp = os.path.join(out, "vga_model_gain.vvp")
     tone_vvp = os.path.join(out, "vga_model_records.vvp")
     for binary, bench in ((gain_vvp, "model/vga_model_gain_tb.sv"), (tone_vvp, "model/vga_model_records_tb.sv")):
-        run_checked(["iverilog", "-g2012", "-o", binary, "model/vga_model.sv", bench], binary + ".log")
+        run_checked(["iverilog", "-g2012", "-grelative-include", "-o", binary, "model/vga_model.sv", bench], binary + ".log")
     return gain_vvp, tone_vvp
 
 
@@ -410,14 +407,6 @@ def git_state():
     return commit, changed
 
 
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
-
-
 def number(value, digits):
     return "n/a" if value is None else f"{value:.{digits}f}"
 
@@ -485,7 +474,7 @@ def write_results(path, corners, command, commit, changed, cpu_minutes):
             "yes" if found["monotonic"] else f"no, {found['against']} steps",
             number(bench, 3),
         ])
-    lines += list_table(["Corner", "Span (V)", "Range (dB)", "Range (V)", "Top vctrl (V)", "Gain at top (dB)",
+    lines += doc_tables.list_table(["Corner", "Span (V)", "Range (dB)", "Range (V)", "Top vctrl (V)", "Gain at top (dB)",
                          "Line error (dB) at (V)", "Slope, steepest / shallowest (dB/mV)", "Monotonic",
                          "Model bench error (dB)"], rows)
     lines += [
@@ -535,7 +524,7 @@ def write_results(path, corners, command, commit, changed, cpu_minutes):
                 f"{found['sfdr_dbc']:.1f}",
                 f"{found['floor_dbc']:.1f}",
             ])
-    lines += list_table(["Corner", "Level", "Input (mVpp)", "Fundamental (mVpp)", "Compression (dB)", "HD2 (dBc)",
+    lines += doc_tables.list_table(["Corner", "Level", "Input (mVpp)", "Fundamental (mVpp)", "Compression (dB)", "HD2 (dBc)",
                          "HD3 (dBc)", "THD (dBc)", "SFDR (dBc)", "Floor (dBc)"], rows)
     lines += ["", "Failures", "--------", ""]
     if failures:

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 
 import numpy as np
 import matplotlib
@@ -20,12 +19,12 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from meas import judge_meas, vga_meas  # noqa: E402
 import compression_post  # noqa: E402
+import doc_tables  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 STEPS = 8
 PHASES = 8
-CONFIGS = ["signoff/vga.toml", "signoff/vga.limits.toml"]
 
 # Printed figures are rounded, so a recomputed one agrees with them only this far
 BANDWIDTH_TOLERANCE = 1e-3
@@ -138,12 +137,10 @@ def bandwidth(frequency, gain_db):
 
 def limit(name, key):
     """A bar of the specification, as the signoff configuration gives it."""
-    for config in CONFIGS:
-        with open(os.path.join(ROOT, config), "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                if row.get("name") == name and key in row:
-                    return float(row[key])
-    raise PlotError(f"no {key} for the row {name} in {', '.join(CONFIGS)}")
+    try:
+        return doc_tables.spec_limit(name, key)
+    except KeyError as error:
+        raise PlotError(str(error)) from error
 
 
 def run_file(run, bench, corner, name):

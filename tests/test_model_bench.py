@@ -319,7 +319,7 @@ def run_model(tmp_path, params, volts, extra_line=None, freq=1e6, sine_vctrl=Non
     (tmp_path / "params.txt").write_text("# test\n" + "\n".join(lines) + "\n")
     (tmp_path / "points.txt").write_text("\n".join(f"{volt}" for volt in volts) + "\n")
     binary = tmp_path / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), os.path.join(ROOT, "model", "vga_model.sv"),
+    subprocess.run(["iverilog", "-g2012", "-grelative-include", "-o", str(binary), os.path.join(ROOT, "model", "vga_model.sv"),
                     os.path.join(ROOT, "model", "vga_model_gain_tb.sv")], check=True, capture_output=True)
     command = ["vvp", "-n", str(binary), f"+vga_params={tmp_path / 'params.txt'}",
                f"+points={tmp_path / 'points.txt'}", f"+out={tmp_path / 'gain.txt'}", f"+freq={freq}"]

@@ -24,7 +24,7 @@ build() {
     local name=$1
     shift
     rm -f "$out/$name.vvp"
-    if ! iverilog -g2012 -o "$out/$name.vvp" "$@" > "$out/$name.build.log" 2>&1; then
+    if ! iverilog -g2012 -grelative-include -o "$out/$name.vvp" "$@" > "$out/$name.build.log" 2>&1; then
         cat "$out/$name.build.log" >&2
         echo "run_bench.sh: $name does not compile" >&2
         exit 1
