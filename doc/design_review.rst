@@ -140,7 +140,7 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 23
      - At ff_hot the measured edges sat 0.87 dB inside the window against the 1.0 dB budget (CI on ddcfe85). The thresholds follow the rppd sheet resistance (-0.46 dB), the reference detector's PMOS clamps, gated at vdd with their sources 70 mV under it, leaked about 0.2 nA at 85 C so the reference difference drooped 6 to 9% by the strobes, and the comparator's input pair sat 52 mV from triode (first-stage gain 1.7 against 6.5 at tt).
      - medium
-     - det_bias moved from 70 to 120 mV under vdd, which gives the input pair about 100 mV more and turns the clamps off by 120 mV. The judge bench gives 0.132 dB at ff_hot (extracted core, CI on 8e53f9a). Thresholds set from a voltage across a matched rppd are not built, so at ss, 27 C, 1.08 V with bcs passives the edges still sit 1.077 dB inside (no wrong bit).
+     - det_bias moved from 70 to 120 mV under vdd, which gives the input pair about 100 mV more and turns the clamps off by 120 mV. The judge bench gives 0.132 dB at ff_hot (extracted core, CI on 8e53f9a). Thresholds set from a voltage across a matched rppd are not built, so at ss, 27 C, 1.08 V with bcs passives the edges still sit 1.067 dB inside (no wrong bit, judge bench outside CI on 51bd3e7).
      - ``judge_edge_error`` at every corner; the crossings in doc/crossings.rst, listed in signoff/pending.
    * - 24
      - The judge under mismatch at ff_hot (four fixed-seed samples, outside CI, commit 618f1b2) gave 15 wrong bits in sample 4. Both edges had moved down by more than 1.5 dB, so a 95 mVpp tone passed at every phase and a 190 mVpp tone failed at six of eight.

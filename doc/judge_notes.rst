@@ -183,5 +183,5 @@ Lower detector bias (outside CI, commit ae29428). At ff_hot the comparator's inp
      - 1.044
      - 1.077
 
-At tt the loose bits run now stops on a too small time step at an upper strobe (ngspice names the iref node), so the bench runs it again with the probes' settings when that happens. The thresholds still follow the rppd sheet resistance, which is most of the 1.077 dB at ss, 27 C, 1.08 V with bcs passives.
+At tt the loose bits run now stops on a too small time step at an upper strobe (ngspice names the iref node), so the bench runs it again with the probes' settings when that happens. The thresholds still follow the rppd sheet resistance, which is most of the 1.077 dB at ss, 27 C, 1.08 V with bcs passives (1.067 dB on 51bd3e7 with the warm-up of the sequencer in the bench).
 
