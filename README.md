@@ -16,7 +16,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 8e53f9a (both configurations SIGNOFF PASS), whose circuits, benches and model are the ones here; later commits change only documents. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 8e53f9a (both configurations SIGNOFF PASS). CI on a clean clone of ece03ae, after the two models took one shared parameter-file reader and the mux cell got comments, passed again with every figure the same; later commits change only documents. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The judge, near-edge, enable-drop, leakage, settling, replica, string and model-
 
 The judge's mismatch samples at ss_hot run outside CI, because they would take CI past its CPU budget. On ae29428 they gave no wrong bit (worst edge 0.72 dB, doc/judge_notes.rst). `signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.067 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit, judge bench outside CI on 51bd3e7), the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
 
-CI on 8 cores took 1739 s (29 minutes) of wall time and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the twelve judge runs are most.
+CI on 8 cores took 1808 s (30 minutes) of wall time and 183.2 CPU-minutes on ece03ae, with the crossing runs sharing the machine for its first minutes, and 1739 s and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the twelve judge runs are most.
 
 The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
