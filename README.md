@@ -56,7 +56,7 @@ The judge, near-edge, enable-drop, leakage, settling, replica, string and model-
 
 The judge's mismatch samples at ss_hot run outside CI, because they would take CI past its CPU budget. On ae29428 they gave no wrong bit (worst edge 0.72 dB, doc/judge_notes.rst). `signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.067 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit, judge bench outside CI on 51bd3e7), the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
 
-CI on 8 cores took 1808 s (30 minutes) of wall time and 183.2 CPU-minutes on ece03ae, with the crossing runs sharing the machine for its first minutes, and 1739 s and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the twelve judge runs are most.
+CI on 8 cores took 1808 s (30 minutes) of wall time and 183.2 CPU-minutes on ece03ae, and 1739 s and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the twelve judge runs are most.
 
 The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
 
