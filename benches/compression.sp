@@ -122,6 +122,7 @@ setcirc 2
 alter Vctl dc = $&top_v
 
 * amplitude steps, 6 periods each
+option klu
 tran 5n 48u 0 5n
 let out_diff = v(outp) - v(outn)
 let in_diff = v(tp) - v(tn)

@@ -37,6 +37,7 @@ Cln outn 0 100f
 .save v(xdut.vbridge) v(vctrl) i(Vdd)
 
 .control
+option klu
 tran 10n 84u 0 100n
 let idd = -i(Vdd)
 let bridge_error = v(xdut.vbridge) - v(vctrl)

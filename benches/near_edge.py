@@ -242,9 +242,12 @@ def _run(root, folder, name, control, tables):
 
 
 def whole_run(root, folder, tones):
-    """Run the whole-circuit deck with the near-edge tones and return its waveform table."""
-    tones_path = os.path.join(folder, "near_edge_tones.inc")
-    write_tones(tones_path, tones)
+    """Run the whole-circuit deck with the near-edge tones, or the tester's with tones None, and return its table."""
+    if tones is None:
+        tones_path = os.path.join(root, TONE_INCLUDE.split()[1])
+    else:
+        tones_path = os.path.join(folder, "near_edge_tones.inc")
+        write_tones(tones_path, tones)
 
     # The top cell names its kit cells by file and the sequencer by $ROOT. The
     # kit cells come from the netlist here, so we drop the first and fill in the second.
@@ -269,11 +272,8 @@ def whole_run(root, folder, tones):
     return table
 
 
-def main():
-    root = os.getcwd()
-    folder = os.environ["SIGNOFF_DIR"]
-    supply = float(os.environ["SIGNOFF_VDD"])
-
+def figures(root, folder, supply):
+    """Printed figures of the near-edge run: placement, levels, bits and the wrong decisions, with the run's steps."""
     gains = step_gains(root, folder, supply)
     targets = step_targets(gains)
     tones, checks = settle_tones(root, folder, supply, place_tones(gains, targets), targets)
@@ -287,22 +287,31 @@ def main():
     wrong = wrong_decisions(levels, bits, steps["judged"], steps["steps_judged"])
     worst, error_db = worst_placement(levels, targets)
 
+    lines = []
     for k in range(STEPS):
-        print(f"gain_step{k}_db = {gains[k]:.3f}")
-        print(f"target_step{k}_mvpp = {targets[k]:.2f}")
-        print(f"tone_step{k}_mvpp = {tones[k] * 1e3:.5f}")
-        print(f"checks_step{k} = {checks[k]}")
+        lines += [(f"gain_step{k}_db", f"{gains[k]:.3f}"), (f"target_step{k}_mvpp", f"{targets[k]:.2f}"),
+                  (f"tone_step{k}_mvpp", f"{tones[k] * 1e3:.5f}"), (f"checks_step{k}", f"{checks[k]}")]
         if k < len(levels):
-            print(f"level_step{k}_mvpp = {levels[k]:.2f}")
-            print(f"edge_step{k}_db = {edge_margin_db(levels[k]):.3f}")
-        print(f"bit_step{k} = {-1 if bits[k] is None else bits[k]}")
-    print(f"placement_error_db = {abs(error_db):.3f}")
-    print(f"steps_judged = {steps['steps_judged']}")
-    print(f"wrong_decisions = {wrong}")
+            lines += [(f"level_step{k}_mvpp", f"{levels[k]:.2f}"), (f"edge_step{k}_db", f"{edge_margin_db(levels[k]):.3f}")]
+        lines.append((f"bit_step{k}", f"{-1 if bits[k] is None else bits[k]}"))
+    lines += [("placement_error_db", f"{abs(error_db):.3f}"), ("steps_judged", f"{steps['steps_judged']}"),
+              ("wrong_decisions", f"{wrong}")]
 
     # A step that missed its place would be judged against an edge that it was never meant to test
     if abs(error_db) > PLACEMENT_TOLERANCE_DB:
+        for name, value in lines:
+            print(f"{name} = {value}")
         raise BenchError(f"step {worst} lies {error_db:+.2f} dB from its target level")
+    return lines, steps
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    lines, _ = figures(root, folder, supply)
+    for name, value in lines:
+        print(f"{name} = {value}")
     return 0
 
 

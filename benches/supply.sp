@@ -43,7 +43,7 @@ Cword0 word0 0 50f
 Cdone done 0 50f
 
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save i(Vsup) v(vctrl)
 tran 0.2u 230u 0 0.5u
 

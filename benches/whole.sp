@@ -64,6 +64,9 @@ Cdone done 0 50f
 .control
 * With a 50 ns step limit the levels read up to 0.07 dB low, from the linear
 * interpolation in the Fourier sum, on input and output alike.
+* KLU takes about a sixth less CPU than the default sparse solver on the
+* extracted core, with the same step gains to 0.001 dB.
+option klu
 tran 10n 333.75u 0 50n
 
 * Replica against the cells in step 0, once the string has charged the

@@ -70,23 +70,28 @@ def measure_steps(table, supply):
     return dict(levels=levels, gains=gains, bits=bits, judged=judged, steps_judged=len(judged) if runs_whole else 0)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    supply = float(os.environ["SIGNOFF_VDD"])
-    table = vga_meas.read_table(os.path.join(folder, "whole.dat"))
-    steps = measure_steps(table, supply)
+def figures(steps):
+    """Printed figures of a measured run, in order: each step's level, gain and bit, then the counts."""
     levels, gains, bits, judged = steps["levels"], steps["gains"], steps["bits"], steps["judged"]
     steps_judged = steps["steps_judged"]
     passed = sum(1 for k in judged if bits[k] == 1)
     misjudged = vga_meas.judge_steps([levels[k] for k in judged], [bits[k] for k in judged]) if judged else []
 
+    lines = []
     for k, (level, gain) in enumerate(zip(levels, gains)):
-        print(f"level_step{k}_mvpp = {level:.2f}")
-        print(f"gain_step{k}_db = {gain:.3f}")
-        print(f"bit_step{k} = {-1 if bits[k] is None else bits[k]}")
-    print(f"steps_passed = {passed}")
-    print(f"steps_judged = {steps_judged}")
-    print(f"misjudged_steps = {len(misjudged) + (STEPS - steps_judged)}")
+        lines += [(f"level_step{k}_mvpp", f"{level:.2f}"), (f"gain_step{k}_db", f"{gain:.3f}"),
+                  (f"bit_step{k}", f"{-1 if bits[k] is None else bits[k]}")]
+    lines += [("steps_passed", f"{passed}"), ("steps_judged", f"{steps_judged}"),
+              ("misjudged_steps", f"{len(misjudged) + (STEPS - steps_judged)}")]
+    return lines
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    table = vga_meas.read_table(os.path.join(folder, "whole.dat"))
+    for name, value in figures(measure_steps(table, supply)):
+        print(f"{name} = {value}")
     return 0
 
 

@@ -29,7 +29,7 @@ LOGS = {
     "compression": "post.log",
     "supply": "run.log",
     "string": "run.log",
-    "whole": "post.log",
+    "whole": "command.log",
     "enable_drop": "run.log",
     "judge": "command.log",
     "near_edge": "command.log",
@@ -125,10 +125,15 @@ def table(header, rows, widths=None):
     return doc_tables.list_table(header, rows, widths) + [""]
 
 
+def source(bench, corner):
+    """Bench that printed a figure at a corner: away from tt the near-edge steps ride in the whole runs."""
+    return "whole" if bench == "near_edge" and corner != "tt" else bench
+
+
 def corner_table(run):
     rows = []
     for bench, name, words, limit, decimals, netlist in CORNER_FIGURES:
-        rows.append([words, limit, netlist] + [number(figure(run, bench, corner, name), decimals)
+        rows.append([words, limit, netlist] + [number(figure(run, source(bench, corner), corner, name), decimals)
                                                for corner in CORNERS])
     for bench, name, words, limit, decimals, netlist in TT_FIGURES:
         rows.append([words, limit, netlist, number(figure(run, bench, "tt", name), decimals), "", "", ""])

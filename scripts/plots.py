@@ -81,7 +81,7 @@ def _number(text):
 
 
 def step_levels(path):
-    """Output level in mVpp and bit of each test step, from the whole bench's post.log."""
+    """Output level in mVpp and bit of each test step, from the whole bench's log."""
     names = [f"level_step{step}_mvpp" for step in range(STEPS)] + [f"bit_step{step}" for step in range(STEPS)]
     figures = read_figures(path, names)
     levels = [figures[f"level_step{step}_mvpp"] for step in range(STEPS)]
@@ -276,7 +276,7 @@ def draw_test_levels(run, corners, path):
     axis.axhspan(lower, upper, color="0.9", label=f"window {lower:.0f} to {upper:.0f} mVpp")
     steps = np.arange(STEPS)
     for corner in corners:
-        levels, bits = step_levels(run_file(run, "whole", corner, "post.log"))
+        levels, bits = step_levels(run_file(run, "whole", corner, "command.log"))
         levels, bits = np.array(levels), np.array(bits)
         axis.plot(steps, levels, "-", color=COLOURS[corner], label=corner)
         axis.plot(steps[bits == 1], levels[bits == 1], "o", color=COLOURS[corner], markersize=5)

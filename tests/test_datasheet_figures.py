@@ -26,7 +26,7 @@ def fake_run(tmp_path, scale=1.0):
     run = tmp_path / "spec"
     for index, corner in enumerate(sheet.CORNERS):
         for bench, name, *_ in sheet.CORNER_FIGURES:
-            write_log(run, bench, corner, {name: 10 * index + 1.25})
+            write_log(run, sheet.source(bench, corner), corner, {name: 10 * index + 1.25})
         gains = {f"gain_step{step}_db": scale * (40 - 2.5 * step) for step in range(8)}
         levels = {f"level_step{step}_mvpp": 160 + step for step in range(8)}
         write_log(run, "whole", corner, {**gains, **levels})
@@ -102,3 +102,9 @@ def test_a_core_that_did_not_pass_fails(tmp_path):
     report.write_text(json.dumps({"verdict": "FAIL", "figures": {"vga_core.area_um2": 1.0}}))
     with pytest.raises(DatasheetError):
         sheet.write(str(run), str(report), "abc1234", str(tmp_path / "out.rst"))
+
+
+def test_near_edge_figures_come_from_the_whole_runs_away_from_tt():
+    assert sheet.source("near_edge", "tt") == "near_edge"
+    assert [sheet.source("near_edge", corner) for corner in ("ss_cold", "ss_hot", "ff_hot")] == ["whole"] * 3
+    assert sheet.source("judge", "ff_hot") == "judge"

@@ -149,7 +149,7 @@ def test_limit_of_an_unknown_row_raises():
 def test_curve_drawn_and_missing_corner_fails(tmp_path, capsys):
     for corner in ("tt", "ss_cold"):
         (tmp_path / "whole" / corner).mkdir(parents=True)
-        write(tmp_path / "whole" / corner, "post.log", WHOLE_LOG)
+        write(tmp_path / "whole" / corner, "command.log", WHOLE_LOG)
     out = tmp_path / "doc"
     assert plots.main(["--run", str(tmp_path), "--out", str(out), "--corners", "tt,ss_cold", "test_levels"]) == 0
     size = (out / "test_levels.png").stat().st_size
