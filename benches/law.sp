@@ -80,54 +80,24 @@ let fine_step = 0.001
 let fine_count = floor((coarse_v[last] - coarse_v[first])/fine_step) + 1
 let fine_v = coarse_v[first] + fine_step*vector(fine_count)
 let fine_g = vector(fine_count)
-let fine_gh = vector(fine_count)
-let fine_bw = vector(fine_count)
 
-* fine sweep with a frequency sweep at each point, -3 dB found in log frequency
-let k = 0
-while k < fine_count
-  alter Vctl dc = fine_v[k]
-  ac dec 20 1meg 1g
-  let gain = vdb(outp,outn)
-  let target = gain[0] - 3
-  let bw = -1
-  let j = 1
-  while j < length(gain)
-    if gain[j] < target
-      let share = (gain[j-1] - target)/(gain[j-1] - gain[j])
-      let bw = real(frequency[j-1])*(real(frequency[j])/real(frequency[j-1]))^share
-      break
-    end
-    let j = j + 1
-  end
-  let const.fine_g[const.k] = gain[0]
-  let const.fine_bw[const.k] = bw
-  destroy $curplot
-  setplot const
-  let k = k + 1
-end
-
-* the same sweep at vdd + 1 mV
-alter Vdel dc = 1m
+* fine sweep at 1 MHz
 let k = 0
 while k < fine_count
   alter Vctl dc = fine_v[k]
   ac lin 1 1meg 1meg
   let gain = vdb(outp,outn)
-  let const.fine_gh[const.k] = gain
+  let const.fine_g[const.k] = gain
   destroy $curplot
   setplot const
   let k = k + 1
 end
-alter Vdel dc = 0
 
 setplot new
 let vctrl = const.fine_v
 let gain_db = const.fine_g
-let gain_hi_db = const.fine_gh
-let bw_hz = const.fine_bw
 setscale vctrl
-wrdata law_gain.txt gain_db gain_hi_db bw_hz
+wrdata law_gain.txt gain_db
 
 * output common mode of C2 to C5 along the sweep
 setplot const
@@ -140,7 +110,13 @@ let vocm_c4 = (v(xcore.o4p) + v(xcore.o4n))/2
 let vocm_c5 = (v(xcore.o5p) + v(xcore.o5n))/2
 wrdata law_vocm.txt vocm_c2 vocm_c3 vocm_c4 vocm_c5
 
-* response at the top of the range, for the datasheet
+* Top of the range: response, -3 dB found in log frequency, and the gain at
+* vdd + 1 mV. Only the top is swept in frequency, since every figure but the
+* range is taken there.
+setplot const
+let top_bw = -1
+let top_gain = 0
+let top_gain_hi = 0
 shell python3 $ROOT/meas/vga_meas.py top law_gain.txt vctrl gain_db top.cmd
 source top.cmd
 setcirc 2
@@ -149,5 +125,26 @@ ac dec 20 1meg 1g
 let gain_db = vdb(outp,outn)
 let phase_deg = 180/pi*cph(v(outp) - v(outn))
 wrdata law_response.txt gain_db phase_deg
+let target = gain_db[0] - 3
+let j = 1
+while j < length(gain_db)
+  if gain_db[j] < target
+    let share = (gain_db[j-1] - target)/(gain_db[j-1] - gain_db[j])
+    let const.top_bw = real(frequency[j-1])*(real(frequency[j])/real(frequency[j-1]))^share
+    break
+  end
+  let j = j + 1
+end
+let const.top_gain = gain_db[0]
+alter Vdel dc = 1m
+ac lin 1 1meg 1meg
+let const.top_gain_hi = vdb(outp,outn)
+alter Vdel dc = 0
+
+setplot new
+let bw_hz = const.top_bw
+let gain_db = const.top_gain
+let gain_hi_db = const.top_gain_hi
+wrdata law_top.txt bw_hz gain_db gain_hi_db
 .endc
 .end

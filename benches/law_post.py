@@ -13,13 +13,21 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     gain = vga_meas.read_table(os.path.join(folder, "law_gain.txt"))
     vocm = vga_meas.read_table(os.path.join(folder, "law_vocm.txt"))
+    at_top = vga_meas.read_table(os.path.join(folder, "law_top.txt"))
     vctrl = gain["vctrl"]
 
     found = vga_meas.linear_range(vctrl, gain["gain_db"])
     top = int(np.argmin(np.abs(vctrl - found["top_v"])))
 
-    # A point whose -3 dB search failed carries -1
-    bandwidth = gain["bw_hz"][top]
+    # The deck sweeps the top that it found with the same finder, so its gain there must agree
+    if len(at_top["bw_hz"]) != 1:
+        raise ValueError("law_top.txt must hold one row")
+    if abs(at_top["gain_db"][0] - gain["gain_db"][top]) > 1e-3:
+        raise ValueError(f"the top sweep's gain {at_top['gain_db'][0]:.4f} dB is not the range's top "
+                         f"{gain['gain_db'][top]:.4f} dB")
+
+    # A -3 dB search that failed leaves -1
+    bandwidth = at_top["bw_hz"][0]
     if bandwidth <= 0:
         raise ValueError(f"no -3 dB point at vctrl = {vctrl[top]:.4f} V")
 
@@ -27,7 +35,7 @@ def main():
     print(f"gain_top_db = {found['top_gain_db']:.3f}")
     print(f"bw_top_mhz = {bandwidth / 1e6:.3f}")
     print(f"top_vctrl_v = {found['top_v']:.4f}")
-    print(f"supply_sens_db_per_mv = {gain['gain_hi_db'][top] - gain['gain_db'][top]:.3f}")
+    print(f"supply_sens_db_per_mv = {at_top['gain_hi_db'][0] - at_top['gain_db'][0]:.3f}")
 
     sweep = vocm["v-sweep"]
     if not sweep[0] <= found["top_v"] <= sweep[-1]:

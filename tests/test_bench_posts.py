@@ -30,14 +30,14 @@ def run_post(script, folder, vdd=1.2):
 
 
 # Law bench
-def write_law(folder, slope=-1000.0, top_bw=20e6):
+def write_law(folder, slope=-1000.0, top_bw=20e6, top_gain=None):
     volts = np.round(np.arange(0.892, 0.9435, 1e-3), 6)
     gain = 50.0 + slope * (volts - 0.900)
     outside = (volts < 0.9 - 1e-9) | (volts > 0.935 + 1e-9)
     gain[outside] += 5.0
-    bandwidth = np.where(np.isclose(volts, 0.900), top_bw, 27e6)
-    write_table(folder / "law_gain.txt", {"vctrl": volts, "gain_db": gain, "gain_hi_db": gain + 0.6,
-                                           "bw_hz": bandwidth})
+    write_table(folder / "law_gain.txt", {"vctrl": volts, "gain_db": gain})
+    top = gain[np.argmin(np.abs(volts - 0.900))] if top_gain is None else top_gain
+    write_table(folder / "law_top.txt", {"bw_hz": [top_bw], "gain_db": [top], "gain_hi_db": [top + 0.6]})
     write_table(folder / "law_vocm.txt", {"v-sweep": volts, "vocm_c2": 0.7 + 0 * volts, "vocm_c3": 0.71 + 0 * volts,
                                            "vocm_c4": 0.72 + 0 * volts, "vocm_c5": 0.73 + 0 * volts})
 
@@ -63,6 +63,13 @@ def test_law_range_follows_the_slope(tmp_path):
 
 def test_law_fails_without_a_bandwidth_at_the_top(tmp_path):
     write_law(tmp_path, top_bw=-1)
+    code, figures = run_post("benches/law_post.py", tmp_path)
+    assert code != 0
+    assert "bw_top_mhz" not in figures
+
+
+def test_law_fails_when_the_top_sweep_is_elsewhere(tmp_path):
+    write_law(tmp_path, top_gain=49.0)
     code, figures = run_post("benches/law_post.py", tmp_path)
     assert code != 0
     assert "bw_top_mhz" not in figures
