@@ -7,7 +7,10 @@ Xstring vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr vss test_string unit_len=4.35u  ;
 Xmux vctrl vbridge vg0 dac1 dac2 dac3 dac4 dac5 dac6 istr
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ten tenb vdd vss test_mux
 
-Xthreshold itest det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss test_threshold
+* The reference's amplifier output and source gates meet here (refgate).
+Xreference ithreshold refgate refgate itest tenb vdd vss test_reference
+
+Xthreshold ithreshold det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss test_threshold
 
 Xpeak outp outn det_bias base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
 + hold_sig hold_ref nbias vdd vss test_peak
@@ -22,4 +25,6 @@ Cw4 nbias vss 10f  ; wire load estimate
 Cw5 vbridge vss 20f  ; wire load estimate
 Cw6 rst vss 10f  ; wire load estimate
 Cw7 strobe vss 8f  ; wire load estimate
+Cw8 ithreshold vss 10f  ; wire load estimate
+Cw9 refgate vss 5f  ; wire load estimate
 .ends test_path

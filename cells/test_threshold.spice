@@ -1,15 +1,18 @@
 * test_threshold: window threshold string and detector bias level
-.subckt test_threshold itest det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss
+.subckt test_threshold ithreshold det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss
 + params: unit_len=31.2u upper_len=34.7u
 
-* string current from the test bias
-XMP1 nmir itest vdd vdd sg13_lv_pmos w=1u l=2u  ; four 1 uA units of the test bias diode
-XMP2 nmir itest vdd vdd sg13_lv_pmos w=1u l=2u
-XMP3 nmir itest vdd vdd sg13_lv_pmos w=1u l=2u
-XMP4 nmir itest vdd vdd sg13_lv_pmos w=1u l=2u
-XMN1 nmir nmir vss vss sg13_lv_nmos w=5u l=10u  ; 4 uA, 50 um2 for a 0.3% mirror error
-XMN2 thu_n nmir vss vss sg13_lv_nmos w=5u l=10u  ; matches XMN1, long L against the drain difference
-XMN3 nmir tenb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; holds the sink off while ten is low
+* string sink
+* The reference's output current enters a cascoded mirror. Without the
+* cascodes the sink's drain sits 0.25 to 0.55 V above the diode's, which
+* moved the string current by 3 to 9% over the corners. The cascode diode
+* also lifts ithreshold to about the reference's branch voltage, so its
+* output source sees the same drain voltage as the branch sources.
+XMN1 nsink nsink vss vss sg13_lv_nmos w=5u l=10u  ; 50 um2 for a 0.3% mirror error
+XMN2 nsrc nsink vss vss sg13_lv_nmos w=5u l=10u  ; matches XMN1
+XMN4 ithreshold ithreshold nsink vss sg13_lv_nmos w=20u l=1u  ; near weak inversion, ithreshold about 0.35 V over nsink
+XMN5 thu_n ithreshold nsrc vss sg13_lv_nmos w=20u l=1u  ; matches XMN4, so XMN2 sees XMN1's drain voltage
+XMN3 ithreshold tenb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; holds the sink off while ten is low
 
 * string hung from vdd
 * The drop from vdd to base copies C6's load drop (rppd times an iref
@@ -31,5 +34,7 @@ Cw3 thl_p vss 3f  ; wire load estimate
 Cw4 thl_n vss 3f  ; wire load estimate
 Cw5 thu_p vss 3f  ; wire load estimate
 Cw6 thu_n vss 3f  ; wire load estimate
-Cw7 nmir vss 5f  ; wire load estimate
+Cw7 ithreshold vss 5f  ; wire load estimate
+Cw8 nsink vss 3f  ; wire load estimate
+Cw9 nsrc vss 3f  ; wire load estimate
 .ends test_threshold
