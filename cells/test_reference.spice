@@ -10,12 +10,12 @@
 * l=unit_len, the same value as in test_threshold), so the string current
 * times a unit is a ratio of units times a bandgap voltage and the sheet
 * resistance cancels. The branch current is VBE/(29.5 units) plus
-* VT*ln(29/4)/(4 units), and the string gets half of it.
+* VT*ln(8)/(4 units), and the string gets half of it.
 
 * supply switch
 * All PMOS sources hang from vsrc, which is pulled to vss with ten low, so
 * with every node at 0 V only the switch itself leaks (under 10 nA at 85 C).
-XMH vsrc tenb vdd vdd sg13_lv_pmos w=48u l=2u ng=4  ; 15 to 25 mV drop at 23 uA, long l for leakage
+XMH vsrc tenb vdd vdd sg13_lv_pmos w=48u l=2u ng=4  ; 11 to 25 mV drop at 23 uA, long l against leakage
 
 * branch sources
 XMA1 va gate vsrc vdd sg13_lv_pmos w=32u l=4u ng=8  ; unit of 4.37 uA at tt, vdsat under 0.17 V
@@ -24,14 +24,18 @@ XMB1 vb gate vsrc vdd sg13_lv_pmos w=32u l=4u ng=8
 XMB2 vb gate vsrc vdd sg13_lv_pmos w=32u l=4u ng=8
 XMO1 iout gate vsrc vdd sg13_lv_pmos w=32u l=4u ng=8  ; one unit to the string, half a branch
 
-* diode branch, four units
-XQA1 va va vss vss npn13G2 Nx=1  ; unit HBTs, four against 10% area mismatch per device
+* diode branch, eight units
+XQA1 va va vss vss npn13G2 Nx=1  ; unit HBTs, eight against the 10% area mismatch of each
 XQA2 va va vss vss npn13G2 Nx=1
 XQA3 va va vss vss npn13G2 Nx=1
 XQA4 va va vss vss npn13G2 Nx=1
+XQA5 va va vss vss npn13G2 Nx=1
+XQA6 va va vss vss npn13G2 Nx=1
+XQA7 va va vss vss npn13G2 Nx=1
+XQA8 va va vss vss npn13G2 Nx=1
 
-* ratio branch, 29 units under four rppd units
-XR01 vb r01 vss rppd w=2u l={unit_len}  ; R0, VT*ln(29/4) across it
+* ratio branch, 64 units under four rppd units
+XR01 vb r01 vss rppd w=2u l={unit_len}  ; R0, VT*ln(8) across it
 XR02 r01 r02 vss rppd w=2u l={unit_len}
 XR03 r02 r03 vss rppd w=2u l={unit_len}
 XR04 r03 vq vss rppd w=2u l={unit_len}
@@ -64,6 +68,41 @@ XQB26 vq vq vss vss npn13G2 Nx=1
 XQB27 vq vq vss vss npn13G2 Nx=1
 XQB28 vq vq vss vss npn13G2 Nx=1
 XQB29 vq vq vss vss npn13G2 Nx=1
+XQB30 vq vq vss vss npn13G2 Nx=1
+XQB31 vq vq vss vss npn13G2 Nx=1
+XQB32 vq vq vss vss npn13G2 Nx=1
+XQB33 vq vq vss vss npn13G2 Nx=1
+XQB34 vq vq vss vss npn13G2 Nx=1
+XQB35 vq vq vss vss npn13G2 Nx=1
+XQB36 vq vq vss vss npn13G2 Nx=1
+XQB37 vq vq vss vss npn13G2 Nx=1
+XQB38 vq vq vss vss npn13G2 Nx=1
+XQB39 vq vq vss vss npn13G2 Nx=1
+XQB40 vq vq vss vss npn13G2 Nx=1
+XQB41 vq vq vss vss npn13G2 Nx=1
+XQB42 vq vq vss vss npn13G2 Nx=1
+XQB43 vq vq vss vss npn13G2 Nx=1
+XQB44 vq vq vss vss npn13G2 Nx=1
+XQB45 vq vq vss vss npn13G2 Nx=1
+XQB46 vq vq vss vss npn13G2 Nx=1
+XQB47 vq vq vss vss npn13G2 Nx=1
+XQB48 vq vq vss vss npn13G2 Nx=1
+XQB49 vq vq vss vss npn13G2 Nx=1
+XQB50 vq vq vss vss npn13G2 Nx=1
+XQB51 vq vq vss vss npn13G2 Nx=1
+XQB52 vq vq vss vss npn13G2 Nx=1
+XQB53 vq vq vss vss npn13G2 Nx=1
+XQB54 vq vq vss vss npn13G2 Nx=1
+XQB55 vq vq vss vss npn13G2 Nx=1
+XQB56 vq vq vss vss npn13G2 Nx=1
+XQB57 vq vq vss vss npn13G2 Nx=1
+XQB58 vq vq vss vss npn13G2 Nx=1
+XQB59 vq vq vss vss npn13G2 Nx=1
+XQB60 vq vq vss vss npn13G2 Nx=1
+XQB61 vq vq vss vss npn13G2 Nx=1
+XQB62 vq vq vss vss npn13G2 Nx=1
+XQB63 vq vq vss vss npn13G2 Nx=1
+XQB64 vq vq vss vss npn13G2 Nx=1
 
 * shunts, 29 units in series and a parallel pair (29.5 units)
 XRA1 va ra1 vss rppd w=2u l={unit_len}  ; R1 of the diode branch
@@ -133,11 +172,11 @@ XRB31 rb29 vss vss rppd w=2u l={unit_len}
 * NMOS pair, since the inputs sit at VBE and leave about 0.3 V to vdd at
 * ss_cold. Its tail is a copy of the branch current, so the load density
 * follows the sources' at every corner and the systematic offset stays small.
-XM1 nd vb tail vss sg13_lv_nmos w=3u l=15u  ; 0.82 mV pair offset at one sigma, 0.75% of the step; W/L 0.2 shares the headroom with the tail
-XM2 amp va tail vss sg13_lv_nmos w=3u l=15u
+XM1 nd vb tail vss sg13_lv_nmos w=5u l=30u  ; 0.45 mV pair offset at one sigma, 0.4% of the step; W/L 1/6 shares the headroom with the tail
+XM2 amp va tail vss sg13_lv_nmos w=5u l=30u
 XM3 nd nd vsrc vdd sg13_lv_pmos w=8u l=8u ng=2  ; same density as a source unit, so nd sits at the gate level
 XM4 amp nd vsrc vdd sg13_lv_pmos w=8u l=8u ng=2
-XM5 tail nt vss vss sg13_lv_nmos w=8u l=4u ng=2  ; wide, the tail sits under 0.2 V at 85 C
+XM5 tail nt vss vss sg13_lv_nmos w=8u l=4u ng=2  ; wide, the tail sits near 0.2 V at 85 C
 XM6 nt nt vss vss sg13_lv_nmos w=8u l=4u ng=2
 XM7 nt gate vsrc vdd sg13_lv_pmos w=8u l=4u ng=2  ; a quarter unit, 1.1 uA tail
 

@@ -8,8 +8,8 @@
 * moved the string current by 3 to 9% over the corners. The cascode diode
 * also lifts ithreshold to about the reference's branch voltage, so its
 * output source sees the same drain voltage as the branch sources.
-XMN1 nsink nsink vss vss sg13_lv_nmos w=5u l=10u  ; 50 um2 for a 0.3% mirror error
-XMN2 nsrc nsink vss vss sg13_lv_nmos w=5u l=10u  ; matches XMN1
+XMN1 nsink nsink vss vss sg13_lv_nmos w=10u l=20u  ; 200 um2, 0.3% mirror error at one sigma
+XMN2 nsrc nsink vss vss sg13_lv_nmos w=10u l=20u  ; matches XMN1
 XMN4 ithreshold ithreshold nsink vss sg13_lv_nmos w=20u l=1u  ; near weak inversion, ithreshold about 0.35 V over nsink
 XMN5 thu_n ithreshold nsrc vss sg13_lv_nmos w=20u l=1u  ; matches XMN4, so XMN2 sees XMN1's drain voltage
 XMN3 ithreshold tenb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; holds the sink off while ten is low
