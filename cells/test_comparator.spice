@@ -69,17 +69,20 @@ XMR9 rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMR10 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * strobed latch
-XL1 tail strobe vss vss sg13_lv_nmos w=2u l=0.13u  ; decides in about 1 ns
-XL2 da x3p tail vss sg13_lv_nmos w=8u l=1u ng=2  ; 8 um2, latch offset over the stage gains
-XL3 db x3n tail vss sg13_lv_nmos w=8u l=1u ng=2
-XL4 qa qb da vss sg13_lv_nmos w=2u l=0.26u  ; 0.5 um2 to cut the latch offset
-XL5 qb qa db vss sg13_lv_nmos w=2u l=0.26u
-XL6 qa qb vdd vdd sg13_lv_pmos w=2u l=0.26u
-XL7 qb qa vdd vdd sg13_lv_pmos w=2u l=0.26u
-XL8 qa strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; precharge, minimum
-XL9 qb strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XL10 da strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XL11 db strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* The tail is weak on purpose. A strong one pulls da and db down within a
+* nanosecond, before the input pair has integrated, and the cross-coupled
+* pairs' mismatch then reaches the input nearly twice over (10 mV rms).
+XL1 tail strobe vss vss sg13_lv_nmos w=0.5u l=2u  ; decides within 35 ns at ss_cold, input at zero
+XL2 da x3p tail vss sg13_lv_nmos w=16u l=1u ng=4  ; 16 um2, latch offset over the stage gains
+XL3 db x3n tail vss sg13_lv_nmos w=16u l=1u ng=4
+XL4 qa qb da vss sg13_lv_nmos w=16u l=2u ng=4  ; 32 um2, its mismatch reaches the input nearly twice over
+XL5 qb qa db vss sg13_lv_nmos w=16u l=2u ng=4
+XL6 qa qb vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; 16 um2
+XL7 qb qa vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+XL8 qa strobe vdd vdd sg13_lv_pmos w=1u l=0.5u  ; precharge, slow is fine in the 250 ns between strobes
+XL9 qb strobe vdd vdd sg13_lv_pmos w=1u l=0.5u
+XL10 da strobe vdd vdd sg13_lv_pmos w=1u l=0.5u
+XL11 db strobe vdd vdd sg13_lv_pmos w=1u l=0.5u
 
 * latch output buffers
 * Two equal inverters load qa and qb, so the hold latch's state can't unbalance
