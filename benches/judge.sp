@@ -22,7 +22,7 @@ Rvctrl vctrl_s vctrl 1k
 
 Xcore inp inn outp outn vbridge iref ten tenb istr vg0 itest vdd 0 vga_core
 Xdut outp outn vctrl vbridge istr vg0 itest tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
-+ thsel rst strobe ten tenb cmp vdd_path 0 test_path
++ thsel rst strobe chop ten tenb cmp vdd_path 0 test_path
 
 * next stage and the routes of the top level
 Coutp outp 0 100f

@@ -18,6 +18,7 @@ RESET_CLOCKS = 16
 LOWER_STROBE = 80
 UPPER_SELECT = 81
 UPPER_STROBE = 144
+CHOP_CLOCKS = 16
 EDGE = 1e-9
 
 # The sequencer turns the test path on 32 clocks ahead of step 0, with tap0
@@ -105,6 +106,17 @@ def pulse_line(name, cases, first_clock, clocks, vdd, warm=False):
     return [f"V{name} {name}_s 0 {pwl(points)}", f"R{name} {name}_s {name} 200"]
 
 
+def chop_line(count, vdd):
+    """The sequencer's chop: high at the even clocks of the CHOP_CLOCKS before each strobe of every step."""
+    points = [(0.0, 0.0)]
+    for number in range(count):
+        for strobe in (LOWER_STROBE, UPPER_STROBE):
+            for clock in range(strobe - CHOP_CLOCKS, strobe, 2):
+                rise = step_start(number) + clock * CLOCK + 0.2e-9
+                points += [(rise, 0.0), (rise + EDGE, vdd), (rise + CLOCK - EDGE, vdd), (rise + CLOCK, 0.0)]
+    return [f"Vchop chop_s 0 {pwl(points)}", "Rchop chop_s chop 200"]
+
+
 def stimulus(cases, vdd, bits, loose=None):
     """Sequencer lines, tone lines and the control section for one run, the bits run with its idle tail.
 
@@ -127,6 +139,7 @@ def stimulus(cases, vdd, bits, loose=None):
             rise = step_start(number) + clock * CLOCK + 0.2e-9
             strobe += [(rise, 0.0), (rise + EDGE, vdd), (rise + CLOCK - EDGE, vdd), (rise + CLOCK, 0.0)]
     lines += [f"Vstrobe strobe_s 0 {pwl(strobe)}", "Rstrobe strobe_s strobe 200"]
+    lines += chop_line(count, vdd)
     for tap in range(8):
         points = [(0.0, 0.0)]
         for number in range(tap, count, 8):

@@ -20,6 +20,7 @@ Vtenb tenb_src 0 0
 Vrst rst_src 0 0
 Vthsel thsel_src 0 0
 Vstrobe strobe_src 0 0
+Vchop chop_src 0 0
 Vtap0 tap0_src 0 0
 Vtap1 tap1_src 0 0
 Vtap2 tap2_src 0 0
@@ -33,6 +34,7 @@ Rtenb tenb_src tenb 50
 Rrst rst_src rst 50
 Rthsel thsel_src thsel 50
 Rstrobe strobe_src strobe 50
+Rchop chop_src chop 50
 Rtap0 tap0_src tap0 50
 Rtap1 tap1_src tap1 50
 Rtap2 tap2_src tap2 50
@@ -47,7 +49,7 @@ Rctrl vctrl_src vctrl 1k
 * core and test path, wired as in the top cell
 Xcore inp inn outp outn vbridge iref ten tenb istr vg0 itest vdd 0 vga_core
 Xtest outp outn vctrl vbridge istr vg0 itest tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
-+ thsel rst strobe ten tenb cmp vdd 0 test_path
++ thsel rst strobe chop ten tenb cmp vdd 0 test_path
 Cwire_vbridge vbridge 0 30f
 Cwire_istr istr 0 20f
 Cwire_vg0 vg0 0 20f

@@ -7,7 +7,7 @@
 * Analog
 xcore inp inn outp outn vbridge iref ten tenb istr vg0 itest vdd vss vga_core
 xtest outp outn vctrl vbridge istr vg0 itest tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
-+ thsel rst strobe ten tenb cmp vdd vss test_path
++ thsel rst strobe chop ten tenb cmp vdd vss test_path
 
 * Routes between the core and the test path
 cwire_vbridge vbridge vss 30f  ; wire load estimate
@@ -25,17 +25,18 @@ aadc [rst_n_b test_en_b start_b cmp_b clk_b] [d_rst_n d_test_en d_start d_cmp d_
 
 * Sequencer
 aseq [d_rst_n d_test_en d_start d_cmp d_clk]
-+ [d_done d_active d_rst d_thsel d_strobe d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0
++ [d_done d_active d_rst d_thsel d_strobe d_chop d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0
 + d_word7 d_word6 d_word5 d_word4 d_word3 d_word2 d_word1 d_word0] seq_logic
-adac [d_done d_active d_rst d_thsel d_strobe d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0
+adac [d_done d_active d_rst d_thsel d_strobe d_chop d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0
 + d_word7 d_word6 d_word5 d_word4 d_word3 d_word2 d_word1 d_word0]
-+ [a_done a_active a_rst a_thsel a_strobe a_tap7 a_tap6 a_tap5 a_tap4 a_tap3 a_tap2 a_tap1 a_tap0
++ [a_done a_active a_rst a_thsel a_strobe a_chop a_tap7 a_tap6 a_tap5 a_tap4 a_tap3 a_tap2 a_tap1 a_tap0
 + a_word7 a_word6 a_word5 a_word4 a_word3 a_word2 a_word1 a_word0] seq_dac
 
 * Logic outputs into the analog lines
 xbuf_rst_det rst a_rst vdd vss sg13g2_buf_1
 xbuf_thsel thsel a_thsel vdd vss sg13g2_buf_1
 xbuf_strobe strobe a_strobe vdd vss sg13g2_buf_1
+xbuf_chop chop a_chop vdd vss sg13g2_buf_1
 xbuf_tap7 tap7 a_tap7 vdd vss sg13g2_buf_1
 xbuf_tap6 tap6 a_tap6 vdd vss sg13g2_buf_1
 xbuf_tap5 tap5 a_tap5 vdd vss sg13g2_buf_1

@@ -1,6 +1,6 @@
 * test_peak: signal and reference follower detectors with their bias
 .subckt test_peak outp outn det_bias base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
-+ hold_sig hold_ref nbias vdd vss
++ chop hold_sig hold_ref nbias vdd vss
 
 * bias from itest
 XMP0 itest itest vdd vdd sg13_lv_pmos w=10u l=2u ng=10  ; 10 units of 1 uA, long l for mirror match
@@ -67,16 +67,42 @@ XCH1 hold_sig vss cap_cmim w=36.5u l=36.5u  ; 2.0 pF, 0.5 us with 142 nA, halves
 * reference follower inputs
 XMG1 folp rst base vss sg13_lv_nmos w=0.5u l=0.13u
 XMG2 folp rstb base vdd sg13_lv_pmos w=1u l=0.13u  ; taps are low impedance, minimum is enough
-XMG3 folp lower thl_p vss sg13_lv_nmos w=0.5u l=0.13u
-XMG4 folp lowerb thl_p vdd sg13_lv_pmos w=1u l=0.13u
-XMG5 folp upper thu_p vss sg13_lv_nmos w=0.5u l=0.13u
-XMG6 folp upperb thu_p vdd sg13_lv_pmos w=1u l=0.13u
 XMG7 foln rst base vss sg13_lv_nmos w=0.5u l=0.13u
 XMG8 foln rstb base vdd sg13_lv_pmos w=1u l=0.13u
-XMG9 foln lower thl_n vss sg13_lv_nmos w=0.5u l=0.13u
-XMG10 foln lowerb thl_n vdd sg13_lv_pmos w=1u l=0.13u
-XMG11 foln upper thu_n vss sg13_lv_nmos w=0.5u l=0.13u
-XMG12 foln upperb thu_n vdd sg13_lv_pmos w=1u l=0.13u
+
+* threshold select
+XMG3 selp lower thl_p vss sg13_lv_nmos w=0.5u l=0.13u
+XMG4 selp lowerb thl_p vdd sg13_lv_pmos w=1u l=0.13u
+XMG5 selp upper thu_p vss sg13_lv_nmos w=0.5u l=0.13u
+XMG6 selp upperb thu_p vdd sg13_lv_pmos w=1u l=0.13u
+XMG9 seln lower thl_n vss sg13_lv_nmos w=0.5u l=0.13u
+XMG10 seln lowerb thl_n vdd sg13_lv_pmos w=1u l=0.13u
+XMG11 seln upper thu_n vss sg13_lv_nmos w=0.5u l=0.13u
+XMG12 seln upperb thu_n vdd sg13_lv_pmos w=1u l=0.13u
+
+* chopper
+* The threshold pair gives the reference detector a DC difference, so one of
+* XMD4 and XMD5 carries hold_ref and their offset would add to the threshold.
+* chop swaps the selected taps between the follower inputs, so the two take
+* turns, as they do with the tone on the signal side. Each follower keeps its
+* own coupling cap, so the offsets stored in rst still hold. The sequencer
+* swaps at every clock, so the 250 ns half period is half of hold_ref's 0.5 us
+* and the comparator's two 0.6 us poles take most of the ripple. It does so
+* only in the 4 us before each strobe, since hold_ref and the comparator
+* forget earlier swaps. At a swap the rising follower is fast and the falling
+* one slews at 2 uA, under 45 ns for the 26 mV step even into the whole 3.3 pF
+* (about 5 ns at tt, since refp and refn float). The overlap lifts hold_ref a
+* little at every swap, the same whichever device has the lower threshold.
+XMC1 folp chopb selp vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, the taps settle the follower gate in ns
+XMC2 folp chop selp vdd sg13_lv_pmos w=1u l=0.13u
+XMC3 folp chop seln vss sg13_lv_nmos w=0.5u l=0.13u
+XMC4 folp chopb seln vdd sg13_lv_pmos w=1u l=0.13u
+XMC5 foln chopb seln vss sg13_lv_nmos w=0.5u l=0.13u
+XMC6 foln chop seln vdd sg13_lv_pmos w=1u l=0.13u
+XMC7 foln chop selp vss sg13_lv_nmos w=0.5u l=0.13u
+XMC8 foln chopb selp vdd sg13_lv_pmos w=1u l=0.13u
+XMC9 chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum logic
+XMC10 chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * reference detector
 XMD4 vdd refp hold_ref vss sg13_lv_nmos w=8u l=4u  ; matches XMD1
@@ -115,5 +141,7 @@ Cw10 bufrp vss 4f  ; wire load estimate
 Cw11 bufrn vss 4f  ; wire load estimate
 Cw12 folp vss 3f  ; wire load estimate
 Cw13 foln vss 3f  ; wire load estimate
+Cw14 selp vss 3f  ; wire load estimate
+Cw15 seln vss 3f  ; wire load estimate
 Cw9 nbias vss 10f  ; wire load estimate
 .ends test_peak

@@ -2,9 +2,10 @@
 // the test path on for 32 warm-up clocks with tap0 selected and the detectors
 // in reset, then runs eight gain steps of 160 clocks, tap0 first. Each step
 // resets the detectors, lets them acquire, then strobes the comparator against
-// the lower and the upper threshold. A step passes when the tone is above the
-// lower threshold and below the upper one, and the eight bits are held in word
-// once done is set. Dropping test_en or rst_n clears every flop at once, with
+// the lower and the upper threshold, with chop swapping the reference detector's
+// inputs at every clock ahead of each strobe. A step passes when the tone is
+// above the lower threshold and below the upper one, and the eight bits are
+// held in word once done is set. Dropping test_en or rst_n clears every flop at once, with
 // or without a clock.
 
 `timescale 1ns / 1ps
@@ -19,6 +20,7 @@ module helvane_seq (
     output logic       thsel,
     output logic       rst_det,
     output logic       strobe,
+    output logic       chop,
     output logic       active,
     output logic [7:0] word,
     output logic       done
@@ -32,6 +34,12 @@ module helvane_seq (
     localparam int UPPER_FIRST  = 81;
     localparam int STROBE_UPPER = 144;
     localparam int STEP_LAST    = STEP_CLOCKS - 1;
+
+    // chop swaps the reference detector's inputs at every clock through the
+    // last CHOP_CLOCKS before each strobe, and rests low on the strobe clock.
+    // The hold node and the comparator forget within about 1 us, so swaps
+    // earlier in the step would add switching and nothing else.
+    localparam int CHOP_CLOCKS  = 16;
 
     // The comparator's bias and offset storage take several microseconds to
     // settle once the test path is enabled, and step 0 misjudged under mismatch
@@ -108,6 +116,7 @@ module helvane_seq (
             rst_det <= 1'b0;
             thsel   <= 1'b0;
             strobe  <= 1'b0;
+            chop    <= 1'b0;
         end else begin
             active  <= running_next;
             warm    <= warm_next;
@@ -119,6 +128,9 @@ module helvane_seq (
                                     && count_next <= 8'(STROBE_UPPER);
             strobe  <= running_next && !warm_next && (count_next == 8'(STROBE_LOWER)
                                                    || count_next == 8'(STROBE_UPPER));
+            chop    <= running_next && !warm_next && !count_next[0]
+                       && (count_next >= 8'(STROBE_LOWER - CHOP_CLOCKS) && count_next < 8'(STROBE_LOWER)
+                        || count_next >= 8'(STROBE_UPPER - CHOP_CLOCKS) && count_next < 8'(STROBE_UPPER));
         end
     end
 

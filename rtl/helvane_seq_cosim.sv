@@ -6,15 +6,15 @@
 // read in the same order as the concatenations below.
 module helvane_seq_cosim (
     input  logic [4:0]  inputs,   // {rst_n, test_en, start, cmp, clk}
-    output logic [20:0] outputs   // {done, active, rst_det, thsel, strobe, tap[7:0], word[7:0]}
+    output logic [21:0] outputs   // {done, active, rst_det, thsel, strobe, chop, tap[7:0], word[7:0]}
 );
 
     logic       clk, rst_n, test_en, start, cmp;
     logic [7:0] tap, word;
-    logic       thsel, rst_det, strobe, active, done;
+    logic       thsel, rst_det, strobe, chop, active, done;
 
     assign {rst_n, test_en, start, cmp, clk} = inputs;
-    assign outputs = {done, active, rst_det, thsel, strobe, tap, word};
+    assign outputs = {done, active, rst_det, thsel, strobe, chop, tap, word};
 
     helvane_seq sequencer (
         .clk     (clk),
@@ -26,6 +26,7 @@ module helvane_seq_cosim (
         .thsel   (thsel),
         .rst_det (rst_det),
         .strobe  (strobe),
+        .chop    (chop),
         .active  (active),
         .word    (word),
         .done    (done)

@@ -192,6 +192,29 @@ def test_stimulus_warms_up_as_the_sequencer_does():
     assert f"{judge_bench.step_start(len(cases)):.12g} 1.2 " in ten
 
 
+def line_level(lines, name, time):
+    """Level of a PWL source of the stimulus at a time."""
+    text = [line for line in lines if line.startswith(f"V{name} ")][0]
+    numbers = [float(value) for value in text.split("PWL(")[1].rstrip(")").split()]
+    return float(np.interp(time, numbers[0::2], numbers[1::2]))
+
+
+def test_chop_follows_the_sequencer_count():
+    cases = judge_bench.bit_cases()[:3]
+    lines = judge_bench.stimulus(cases, 1.2, bits=False).splitlines()
+    clock = judge_bench.CLOCK
+    enable = judge_bench.ENABLE_AT
+    for number in range(32):
+        assert line_level(lines, "chop", enable + (number + 0.5) * clock) == 0
+    for step in range(len(cases)):
+        for count in range(160):
+            high = count % 2 == 0 and (64 <= count <= 79 or 128 <= count <= 143)
+            level = line_level(lines, "chop", judge_bench.step_start(step) + (count + 0.5) * clock)
+            assert level == pytest.approx(1.2 * high)
+    stop = judge_bench.step_start(len(cases))
+    assert line_level(lines, "chop", stop + 10e-6) == 0
+
+
 class FakeNgspice:
     """ngspice that stops on its time step in the runs listed, and otherwise writes a table."""
 

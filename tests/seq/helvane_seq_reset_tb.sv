@@ -9,7 +9,7 @@ module helvane_seq_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n, test_en, start, cmp;
     logic [7:0] tap, word;
-    logic       thsel, rst_det, strobe, active, done;
+    logic       thsel, rst_det, strobe, chop, active, done;
 
     int unknowns = 0;
     int samples  = 0;
@@ -24,6 +24,7 @@ module helvane_seq_reset_tb;
         .thsel   (thsel),
         .rst_det (rst_det),
         .strobe  (strobe),
+        .chop    (chop),
         .active  (active),
         .word    (word),
         .done    (done)
@@ -33,9 +34,9 @@ module helvane_seq_reset_tb;
 
     // Count unknown output bits
     task automatic sample(input string phase);
-        logic [20:0] lines;
+        logic [21:0] lines;
         int          bad;
-        lines = {done, active, rst_det, thsel, strobe, tap, word};
+        lines = {done, active, rst_det, thsel, strobe, chop, tap, word};
         bad = 0;
         for (int k = 0; k < $bits(lines); k++)
             if ($isunknown(lines[k])) bad++;

@@ -36,7 +36,7 @@ module helvane_seq_tb;
     logic       start    = 1'b0;
     logic       cmp;
     logic [7:0] tap, word;
-    logic       thsel, rst_det, strobe, active, done;
+    logic       thsel, rst_det, strobe, chop, active, done;
     logic       ten;
 
     real vin   = 0.0;
@@ -59,6 +59,7 @@ module helvane_seq_tb;
         .thsel   (thsel),
         .rst_det (rst_det),
         .strobe  (strobe),
+        .chop    (chop),
         .active  (active),
         .word    (word),
         .done    (done)
@@ -234,12 +235,14 @@ module helvane_seq_tb;
                 fail($sformatf("strobe %b at clock %0d", strobe, offset));
             if (thsel !== (offset >= 81 && offset <= 144))
                 fail($sformatf("thsel %b at clock %0d", thsel, offset));
+            if (chop !== (offset[0] == 1'b0 && (offset >= 64 && offset <= 79 || offset >= 128 && offset <= 143)))
+                fail($sformatf("chop %b at clock %0d", chop, offset));
             if (done !== 1'b0)
                 fail("done while active");
             if (ten === 1'b1 && step_seen < 8 && magnitude(vbridge - path.tap_v[step_seen]) > 1e-9)
                 fail($sformatf("bridge at %.5f V in step %0d", vbridge, step_seen));
         end else begin
-            if (rst_det !== 1'b0 || thsel !== 1'b0 || strobe !== 1'b0)
+            if (rst_det !== 1'b0 || thsel !== 1'b0 || strobe !== 1'b0 || chop !== 1'b0)
                 fail("control line high while idle");
             if (was_active && done === 1'b1 && active_clocks != RUN_CLOCKS)
                 fail($sformatf("run took %0d clocks", active_clocks));
@@ -289,9 +292,9 @@ module helvane_seq_tb;
     endtask
 
     task automatic expect_all_low(input string name);
-        if ({tap, thsel, rst_det, strobe, active, ten, word, done, cmp} !== '0)
-            fail($sformatf("%s: tap %b thsel %b rst_det %b strobe %b active %b word %b done %b cmp %b",
-                           name, tap, thsel, rst_det, strobe, active, word, done, cmp));
+        if ({tap, thsel, rst_det, strobe, chop, active, ten, word, done, cmp} !== '0)
+            fail($sformatf("%s: tap %b thsel %b rst_det %b strobe %b chop %b active %b word %b done %b cmp %b",
+                           name, tap, thsel, rst_det, strobe, chop, active, word, done, cmp));
         if (vbridge != vctrl)
             fail($sformatf("%s: bridge at %.5f V, vctrl at %.5f V", name, vbridge, vctrl));
     endtask
