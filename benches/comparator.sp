@@ -10,15 +10,17 @@ Vten ten 0 {vdd}
 Vtenb tenb 0 0
 Vrst rst 0 {vdd}
 Vthsel thsel 0 0
+Vchop chop 0 0
 Vstrobe strobe 0 0
 
 * The core's outputs rest at base, which copies C6's load drop.
 Voutp outp base 0
 Voutn outn base 0
 
-Xthreshold itest det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss test_threshold
+Xreference ithreshold refgate refgate itest tenb vdd vss test_reference
+Xthreshold ithreshold det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss test_threshold
 Xpeak outp outn det_bias base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
-+ hold_sig hold_ref nbias vdd vss test_peak
++ chop hold_sig hold_ref nbias vdd vss test_peak
 Xcomparator hold_sig hold_ref nbias rst strobe ten cmp vdd vss test_comparator
 
 * AC drive of each stage's inputs, one stage at a time

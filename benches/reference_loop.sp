@@ -19,13 +19,14 @@ Risink isink vss 50k
 * test path loads, rst high
 Vrst rst 0 {vdd}
 Vthsel thsel 0 0
+Vchop chop 0 0
 Vout outp 0 {vdd-0.36}
 Voutn outn 0 {vdd-0.36}
 
 Xreference ithreshold amp gate itest tenb vdd vss test_reference
 Xthreshold ithreshold det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss test_threshold
 Xpeak outp outn det_bias base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
-+ hold_sig hold_ref nbias vdd vss test_peak
++ chop hold_sig hold_ref nbias vdd vss test_peak
 Cw1 ithreshold vss 10f
 Cw2 gate vss 5f
 Cw3 det_bias vss 15f
