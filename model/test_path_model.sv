@@ -6,6 +6,8 @@
 //   d = s acosh(I0(h A / s)), so a tone of A = Vpp / 4 ties at the flip level (h: highpass gain at flip_freq)
 //   cmp is the sign of V_sig - V_ref through two poles of tau_c, less the value stored while rst_det is high,
 //   taken at the rising strobe, shown comparator_delay later and held until the next strobe
+//   chop swaps the reference followers' inputs, +d and -d; with the model's matched followers
+//   cosh(d / s) is even in d, so the swap leaves the reference level as it is
 // I_str, R_k and replica_offset come from the string bench at tt, the flip levels and comparator_delay from
 // the judge bench at tt, s from the model bench's bridge_n, and the time constants from test_peak and test_comparator.
 `timescale 1ns/1ps
@@ -20,6 +22,7 @@ module test_path_model #(
     input  logic       thsel,
     input  logic       rst_det,
     input  logic       strobe,
+    input  logic       chop,
     input  logic       ten,
     output logic       cmp
 );

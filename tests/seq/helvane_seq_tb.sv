@@ -79,6 +79,7 @@ module helvane_seq_tb;
         .thsel   (thsel),
         .rst_det (rst_det),
         .strobe  (strobe),
+        .chop    (chop),
         .ten     (ten),
         .cmp     (cmp)
     );
