@@ -18,7 +18,8 @@ Vchop chop 0 0
 Vstrobe strobe 0 0
 
 * tone on the core's outputs around base, amp is the differential peak
-Vamp amp 0 0
+* (ac 1 only so that .noise accepts it as its input source)
+Vamp amp 0 dc 0 ac 1
 Btonep outp base V = v(amp)/2*sin(6.283185307e6*time)
 Btonen base outn V = v(amp)/2*sin(6.283185307e6*time)
 
@@ -87,7 +88,8 @@ alter Iac2n ac = 0
 * release of rst, 16 us or more earlier and far beyond the 0.6 us poles, so
 * the two samples are uncorrelated and the band's power counts twice.
 noise v(xcomparator.x3p, xcomparator.x3n) Vamp dec 20 10k 100meg
-let const.onoise = noise2.onoise_total
+* the integrated plot is the current one after the analysis
+let const.onoise = onoise_total
 setplot const
 let latch_noise_uv = 1e6*sqrt(2)*onoise
 
@@ -133,7 +135,7 @@ let lower_slope_uv_per_db = 1e6*slopes[0]
 let upper_slope_uv_per_db = 1e6*slopes[1]
 let lower_noise_db = input_noise_uv/lower_slope_uv_per_db
 let upper_noise_db = input_noise_uv/upper_slope_uv_per_db
-let ok = (abs(hold_offset_mv) lt 0.5) and (gain_latch gt 1) and (lower_slope_uv_per_db gt 0) and (upper_slope_uv_per_db gt 0)
+let ok = (latch_noise_uv gt 0) and (abs(hold_offset_mv) lt 0.5) and (gain_latch gt 1) and (lower_slope_uv_per_db gt 0) and (upper_slope_uv_per_db gt 0)
 if ok
   echo "hold_offset_mv = $&hold_offset_mv"
   echo "gain_latch = $&gain_latch"
