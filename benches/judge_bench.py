@@ -39,13 +39,27 @@ MAX_STEP = 50e-9
 BITS_MAX_STEP = 100e-9
 BITS_TRTOL = 20
 
-PHASES = 8
+# Tone phases 45 degrees apart over half a period. The detectors rectify both
+# halves of the tone, so their ripple is at 2 MHz and a phase 180 degrees on
+# meets the strobe at the same point of the ripple. Over eight phases at tt
+# and ff_hot (judge bench on 0e8caa4) each phase and its opposite gave flips
+# within 0.03 dB of each other, so four phases cover the ripple at half the CPU.
+PHASES = 4
+PHASE_STEP_DEG = 45
 MARGIN_DB = 1.5
 PROBE_DB = 0.1
 MAX_ROUNDS = 4
 OFFSET_V = 17e-3
 LEVEL_TOLERANCE_DB = 0.3
 TIE_DB = 0.1
+
+# A run at the default settings that stops on a too small time step is run
+# once more with these tolerances. The reference's HBTs stopped a probe at
+# ff, 85 C, 1.32 V with wcs passives 9 ns into a strobe (judge bench on
+# 0e8caa4), and the same run went through with them, or with a smaller gmin or
+# the trapezoidal rule. 10 pA and 10 uV lie far under the test path's 70 nA
+# branches and the 0.75 mV a dB of the hold nodes at the lower edge.
+RELAXED_OPTIONS = "option abstol=1e-11 vntol=1e-5"
 
 # Latch input ahead of each strobe, after both stored offsets
 X3P = "v(xdut.xcomparator.x3p)"
@@ -70,7 +84,8 @@ def bit_cases():
     cases = []
     for level in levels:
         for phase in range(PHASES):
-            cases.append(dict(name=f"a{level * 10:04.0f}_p{45 * phase:03d}", target=level, phase=phase, offset=0.0))
+            cases.append(dict(name=f"a{level * 10:04.0f}_p{PHASE_STEP_DEG * phase:03d}", target=level, phase=phase,
+                              offset=0.0))
     cases.append(dict(name="offset", target=levels[0], phase=0, offset=OFFSET_V))
     return cases
 
@@ -117,10 +132,11 @@ def chop_line(count, vdd):
     return [f"Vchop chop_s 0 {pwl(points)}", "Rchop chop_s chop 200"]
 
 
-def stimulus(cases, vdd, bits, loose=None):
+def stimulus(cases, vdd, bits, loose=None, relaxed=False):
     """Sequencer lines, tone lines and the control section for one run, the bits run with its idle tail.
 
-    The bits run takes the loose truncation error unless loose is False.
+    The bits run takes the loose truncation error unless loose is False, and a
+    relaxed run the wider absolute tolerances of RELAXED_OPTIONS.
     """
     loose = bits if loose is None else loose
     count = len(cases)
@@ -151,7 +167,7 @@ def stimulus(cases, vdd, bits, loose=None):
     # Tone: a constant level and phase for each step, its phase taken from the release of rst
     starts = [step_start(number) for number in range(count)]
     amps = [case["target"] / 2e3 for case in cases]
-    phases = [2 * math.pi * case["phase"] / PHASES for case in cases]
+    phases = [math.radians(PHASE_STEP_DEG * case["phase"]) for case in cases]
     refs = [start + RESET_CLOCKS * CLOCK for start in starts]
     offsets = [case["offset"] for case in cases]
     lines += [f"Vamp amp 0 {pwl(held(amps, starts, 0.0))}",
@@ -163,6 +179,13 @@ def stimulus(cases, vdd, bits, loose=None):
     lines += [
         ".control",
         "set num_threads=1",
+        "option klu",
+        # The operating point with ten low (every clamp off, the coupling caps'
+        # far plates floating) failed gmin and source stepping at ss, -40 C,
+        # 1.08 V with bcs passives (judge bench on 0e8caa4) and converges at
+        # once with gmin at 1e-11 S. That leaks under 0.01% of a stored level
+        # from a floating plate over the 16 us of a step.
+        "option gmin=1e-11",
         "ac lin 1 1e6 1e6",
         "let ztone = mag(v(outp) - v(outn))",
         "ac lin 1 1e3 1e3",
@@ -172,6 +195,7 @@ def stimulus(cases, vdd, bits, loose=None):
         "alter vtone_scale dc = $&tone_scale",
         "alter voffset_scale dc = $&offset_scale",
         *([f"option trtol={BITS_TRTOL}"] if loose else []),
+        *([RELAXED_OPTIONS] if relaxed else []),
         f"tran 2n {end:.9g} 0 {BITS_MAX_STEP if loose else MAX_STEP:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -204,11 +228,15 @@ def run_deck(root, folder):
     return path
 
 
-def simulate(deck, folder, cases, vdd, bits, tag, loose=None):
-    """One run. A loose run that stops on a too small time step is run once more with the probes' settings."""
+def simulate(deck, folder, cases, vdd, bits, tag, loose=None, relaxed=False):
+    """One run. A run that stops on a too small time step is run once more.
+
+    A loose run is run again with the probes' settings, and a run at those
+    settings with RELAXED_OPTIONS; a relaxed run that stops fails.
+    """
     loose = bits if loose is None else loose
     with open(os.path.join(folder, "judge_steps.inc"), "w") as handle:
-        handle.write(stimulus(cases, vdd, bits, loose))
+        handle.write(stimulus(cases, vdd, bits, loose, relaxed))
     data = os.path.join(folder, "judge.dat")
     if os.path.exists(data):
         os.remove(data)
@@ -218,10 +246,14 @@ def simulate(deck, folder, cases, vdd, bits, tag, loose=None):
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0 or "judge_done" not in text or not os.path.exists(data):
-        if loose and "Timestep too small" in text:
+        if "Timestep too small" in text and loose:
             print(f"judge_bench: run {tag} stopped on a too small time step, run again with trtol at "
                   "its default", file=sys.stderr)
             return simulate(deck, folder, cases, vdd, bits, f"{tag}_tight", loose=False)
+        if "Timestep too small" in text and not relaxed:
+            print(f"judge_bench: run {tag} stopped on a too small time step, run again with "
+                  f"'{RELAXED_OPTIONS}'", file=sys.stderr)
+            return simulate(deck, folder, cases, vdd, bits, f"{tag}_relaxed", loose=False, relaxed=True)
         raise BenchError(f"ngspice failed in run {tag}, see {log}")
     os.replace(data, os.path.join(folder, f"judge_{tag}.dat"))
     return vga_meas.read_table(os.path.join(folder, f"judge_{tag}.dat"))
@@ -291,7 +323,7 @@ def estimates(steps):
                 found[(edge, phase)] = judge_meas.flip_level(low[f"{edge}_level"], low[f"{edge}_latch"],
                                                              high[f"{edge}_level"], high[f"{edge}_latch"])
             except ValueError as error:
-                raise judge_meas.NoFlip(f"{edge} edge at {45 * phase} degrees: {error}") from error
+                raise judge_meas.NoFlip(f"{edge} edge at {PHASE_STEP_DEG * phase} degrees: {error}") from error
     return found
 
 
@@ -353,9 +385,9 @@ def search(estimated, points, run):
         try:
             low, high = judge_meas.flip_bounds(key_points)
         except judge_meas.NoFlip as error:
-            raise judge_meas.NoFlip(f"the {edge} flip at {45 * phase} degrees: {error}") from error
+            raise judge_meas.NoFlip(f"the {edge} flip at {PHASE_STEP_DEG * phase} degrees: {error}") from error
         if not low < 0 < high:
-            raise judge_meas.NoFlip(f"the {edge} flip at {45 * phase} degrees lies more than {MARGIN_DB} dB "
+            raise judge_meas.NoFlip(f"the {edge} flip at {PHASE_STEP_DEG * phase} degrees lies more than {MARGIN_DB} dB "
                                     f"from its edge (decisions at {low:+.2f} and {high:+.2f} dB)")
 
     flips, thresholds, reach, sides = {}, {}, {}, {}
@@ -467,7 +499,7 @@ def main():
     print(f"probe_rounds = {rounds}")
     for edge in judge_meas.EDGES:
         for phase in range(PHASES):
-            print(f"flip_{edge}_p{45 * phase:03d}_mvpp = {levels[(edge, phase)]:.2f}")
+            print(f"flip_{edge}_p{PHASE_STEP_DEG * phase:03d}_mvpp = {levels[(edge, phase)]:.2f}")
 
 
 def command():

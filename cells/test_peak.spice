@@ -16,10 +16,10 @@ XMN3 ndet tenb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * signal followers
 * They load outp and outn with 4.4 fF each, so the coupling caps can be large.
-XMB1 vdd outp bufp vss sg13_lv_nmos w=4u l=0.5u ng=2  ; near weak inversion at 2 uA, gain 0.86
+XMB1 vdd outp bufp vss sg13_lv_nmos w=4u l=0.5u ng=2  ; moderate inversion at 6 uA, gain 0.86
 XMB2 vdd outn bufn vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMB3 bufp nbias vss vss sg13_lv_nmos w=2u l=2u ng=2  ; 2 uA, slews 0.6 V/us into 3.3 pF
-XMB4 bufn nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
+XMB3 bufp nbias vss vss sg13_lv_nmos w=6u l=2u ng=6  ; 6 uA: 1/gm against the coupling network's 330 kOhm sets the tone's loss, 2% at tt (4.4% at 2 uA, 2.5 to 6.9% over the corners)
+XMB4 bufn nbias vss vss sg13_lv_nmos w=6u l=2u ng=6
 
 * reference followers
 * Copies of the signal side, up to the detector gates, so the followers'
@@ -27,16 +27,22 @@ XMB4 bufn nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
 * followers' offset during rst, and the threshold steps pass through them.
 XMB5 vdd folp bufrp vss sg13_lv_nmos w=4u l=0.5u ng=2  ; matches XMB1
 XMB6 vdd foln bufrn vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMB7 bufrp nbias vss vss sg13_lv_nmos w=2u l=2u ng=2  ; matches XMB3
-XMB8 bufrn nbias vss vss sg13_lv_nmos w=2u l=2u ng=2
+XMB7 bufrp nbias vss vss sg13_lv_nmos w=6u l=2u ng=6  ; matches XMB3
+XMB8 bufrn nbias vss vss sg13_lv_nmos w=6u l=2u ng=6
 
 * signal coupling
 * The clamp stores the tone's value at the fall of rst on the caps. With
 * R*C at 1.1 us (1.5 us at wcs) it is gone by the lower strobe, 16 us later.
+* The two resistors meet at a floating midpoint, so they forget that value
+* differentially but keep the common mode that the clamps inject at the fall
+* of rst, as the floating refp and refn keep theirs. The comparator then sees
+* the same injection on both sides. With the resistors to det_bias only the
+* reference side kept it, 0.36 mV at ss_cold to 0.63 mV at ff_hot, and the
+* flips moved by 0.4 to 0.7 dB over the corners.
 XCC1 bufp sigp cap_cmim w=47u l=47u  ; 3.3 pF against the detector gates
 XCC2 bufn sign cap_cmim w=47u l=47u
-XRB1 sigp det_bias vss rhigh w=0.5u l=101u  ; 330 kOhm, 1.1 us
-XRB2 sign det_bias vss rhigh w=0.5u l=101u
+XRB1 sigp sigm vss rhigh w=0.5u l=101u  ; 330 kOhm to the midpoint, 1.1 us for the tone's difference
+XRB2 sign sigm vss rhigh w=0.5u l=101u
 
 * reference coupling
 * refp and refn float after rst. Dummy resistors give them the signal side's

@@ -6,10 +6,10 @@
 * test_path. They are separate ports only so that the loop bench can break
 * the loop between them.
 *
-* Every resistor is made of the threshold string's lower unit (rppd w=2u,
-* l=unit_len, the same value as in test_threshold), so the string current
-* times a unit is a ratio of units times a bandgap voltage and the sheet
-* resistance cancels. The branch current is VBE/(29.5 units) plus
+* Every resistor is an rppd unit of w=2u and l=unit_len, and the threshold
+* string's units are the same rppd with w=2u (lower unit 34/31.2 of this
+* length), so the string current times a threshold unit is a fixed ratio
+* times a bandgap voltage and the sheet resistance cancels. The branch current is VBE/(29.5 units) plus
 * VT*ln(8)/(4 units), and the string gets half of it.
 
 * supply switch

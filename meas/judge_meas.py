@@ -155,13 +155,24 @@ def settled_flip(points, step_db=0.1, slack_db=0.03, fuzz_db=0.3):
     return max(low, high, key=abs)
 
 
+def _crossing(first, second, threshold):
+    """Level in dB where the line in level squared through two points reaches threshold, or nan."""
+    slope = (second[2] - first[2]) / (10 ** (second[0] / 10) - 10 ** (first[0] / 10))
+    if not (slope > 0 and math.isfinite(slope)):
+        return math.nan
+    square = 10 ** (first[0] / 10) + (threshold - first[2]) / slope
+    return 10 * math.log10(square) if square > 0 else -math.inf
+
+
 def next_centre(points, threshold=0.0, step_db=0.1, reach=1):
     """Centre in dB of the next probe pair, at step_db / 2 either side of it.
 
     The end of the decision bracket whose value is nearer the threshold is the
     anchor. A line in level squared through it and its nearest neighbour in
     level (or the other end of the bracket when none lies within 0.5 dB)
-    gives the crossing. The pair stays inside the bracket, its near probe at
+    gives the crossing, and the line through the bracket's two ends when that
+    crossing lies outside the bracket while both ends' values agree with
+    their decisions. The pair stays inside the bracket, its near probe at
     least reach * step_db / 2 from the end, so a biased value still gets there
     when reach doubles on each round that fails on the same side.
     """
@@ -175,11 +186,15 @@ def next_centre(points, threshold=0.0, step_db=0.1, reach=1):
     partner = min(others, key=lambda point: abs(point[0] - anchor[0])) if others else None
     if partner is None:
         partner = above if anchor is below else below
-    slope = (partner[2] - anchor[2]) / (10 ** (partner[0] / 10) - 10 ** (anchor[0] / 10))
-    centre = (low + high) / 2
-    if slope > 0 and math.isfinite(slope):
-        square = 10 ** (anchor[0] / 10) + (threshold - anchor[2]) / slope
-        centre = 10 * math.log10(square) if square > 0 else -math.inf
+    centre = _crossing(anchor, partner, threshold)
+    if not low < centre < high and below[2] < threshold < above[2]:
+        # Both ends' values agree with their decisions, so the line through
+        # the anchor leaves the bracket only because the value saturates
+        # beside the anchor (the latch input at ss_cold, judge bench on
+        # 0e8caa4), and the line through the bracket's ends is used.
+        centre = _crossing(below, above, threshold)
+    if math.isnan(centre):
+        centre = (low + high) / 2
     margin = reach * step_db / 2
     if high - low < 2 * margin + step_db:
         return (low + high) / 2

@@ -24,7 +24,7 @@ import doc_tables  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 STEPS = 8
-PHASES = 8
+PHASES = 4  # the judge bench's tone phases, 45 degrees apart
 
 # Printed figures are rounded, so a recomputed one agrees with them only this far
 BANDWIDTH_TOLERANCE = 1e-3

@@ -140,14 +140,14 @@ def test_search_brackets_the_worst_flips(lower, upper, threshold):
         assert flip == pytest.approx(flips[key], abs=judge_bench.PROBE_DB / 2 + 0.01)
 
 
-@pytest.mark.parametrize("key, flip", [(("upper", 5), 1.8), (("lower", 2), -1.6)])
+@pytest.mark.parametrize("key, flip", [(("upper", 3), 1.8), (("lower", 2), -1.6)])
 def test_search_gives_no_flip_beyond_the_bit_steps(key, flip):
     flips = flips_with(0.0, 0.0)
     flips[key] = flip
     comparator = Comparator(flips)
     steps = comparator.steps(judge_bench.bit_cases())
     estimated = {key: judge_meas.db(level / EDGES[key[0]]) for key, level in judge_bench.estimates(steps).items()}
-    with pytest.raises(judge_meas.NoFlip, match=f"{key[0]} flip at {45 * key[1]} degrees"):
+    with pytest.raises(judge_meas.NoFlip, match=f"{key[0]} flip at {judge_bench.PHASE_STEP_DEG * key[1]} degrees"):
         judge_bench.search(estimated, judge_bench.observations(steps, EDGES), comparator.run)
     assert comparator.runs == 0
 
@@ -221,10 +221,13 @@ class FakeNgspice:
     def __init__(self, stops):
         self.stops = stops
         self.loose = []
+        self.relaxed = []
 
     def __call__(self, command, cwd, stdout, stderr):
         with open(os.path.join(cwd, "judge_steps.inc")) as handle:
-            self.loose.append("option trtol=20" in handle.read())
+            text = handle.read()
+        self.loose.append("option trtol=20" in text)
+        self.relaxed.append(judge_bench.RELAXED_OPTIONS in text)
         if len(self.loose) in self.stops:
             stdout.write("doAnalyses: TRAN:  Timestep too small; time = 0.000799001\n")
             return subprocess.CompletedProcess(command, 1)
@@ -239,24 +242,52 @@ def test_a_loose_run_that_stops_on_its_time_step_runs_again_tight(monkeypatch, t
     monkeypatch.setattr(judge_bench.subprocess, "run", fake)
     table = judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=True, tag="bits")
     assert fake.loose == [True, False]
+    assert fake.relaxed == [False, False]
     assert list(table["v(cmp)"]) == [0, 1.2]
     assert (tmp_path / "judge_bits_tight.dat").exists()
 
 
-def test_a_tight_run_that_stops_fails(monkeypatch, tmp_path):
+def test_a_tight_run_that_stops_runs_again_relaxed(monkeypatch, tmp_path):
     fake = FakeNgspice(stops={1, 2})
+    monkeypatch.setattr(judge_bench.subprocess, "run", fake)
+    table = judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=True, tag="bits")
+    assert fake.loose == [True, False, False]
+    assert fake.relaxed == [False, False, True]
+    assert list(table["v(cmp)"]) == [0, 1.2]
+    assert (tmp_path / "judge_bits_tight_relaxed.dat").exists()
+
+
+def test_a_relaxed_run_that_stops_fails(monkeypatch, tmp_path):
+    fake = FakeNgspice(stops={1, 2, 3})
     monkeypatch.setattr(judge_bench.subprocess, "run", fake)
     with pytest.raises(judge_bench.BenchError):
         judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=True, tag="bits")
-    assert fake.loose == [True, False]
+    assert fake.relaxed == [False, False, True]
 
 
-def test_a_probe_run_that_stops_is_not_run_again(monkeypatch, tmp_path):
+def test_a_probe_run_that_stops_runs_once_more_relaxed(monkeypatch, tmp_path):
     fake = FakeNgspice(stops={1})
     monkeypatch.setattr(judge_bench.subprocess, "run", fake)
+    judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=False, tag="probe0")
+    assert fake.loose == [False, False]
+    assert fake.relaxed == [False, True]
+    fake = FakeNgspice(stops={1, 2})
+    monkeypatch.setattr(judge_bench.subprocess, "run", fake)
     with pytest.raises(judge_bench.BenchError):
-        judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=False, tag="probe0")
-    assert fake.loose == [False]
+        judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=False, tag="probe1")
+    assert fake.relaxed == [False, True]
+
+
+def test_a_run_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    def broken(command, cwd, stdout, stderr):
+        stdout.write("Error: no such subcircuit\n")
+        broken.calls += 1
+        return subprocess.CompletedProcess(command, 1)
+    broken.calls = 0
+    monkeypatch.setattr(judge_bench.subprocess, "run", broken)
+    with pytest.raises(judge_bench.BenchError):
+        judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=True, tag="bits")
+    assert broken.calls == 1
 
 
 def test_read_steps_fails_on_a_missing_vector():
@@ -308,7 +339,7 @@ def test_bench_without_a_flip_prints_the_bits_and_exits_0(monkeypatch, tmp_path,
     fake_bench(monkeypatch, tmp_path, comparator)
     assert judge_bench.command() == 0
     captured = capsys.readouterr()
-    assert "wrong_decisions = 16" in captured.out
+    assert f"wrong_decisions = {2 * judge_bench.PHASES}" in captured.out
     assert "judge_edge_error_db" not in captured.out
     assert "no flip level" in captured.err
 

@@ -202,6 +202,21 @@ def test_next_centre_stays_inside_the_bracket_and_reaches_further():
     assert judge_meas.next_centre(narrow, 0.0) == pytest.approx(-0.325)
 
 
+def test_next_centre_takes_the_bracket_when_the_value_saturates_beside_the_anchor():
+    # the ss_cold upper edge: the latch input saturates near +50 mV above the
+    # flip, so the two points at +0.12 and +0.22 dB point far below the bracket
+    points = [(-1.5, 0, -0.380), (0.12, 1, 0.051), (0.22, 1, 0.054), (1.5, 1, 0.380)]
+    centre = judge_meas.next_centre(points, 0.0)
+    square = 10 ** (-0.15) + (10 ** 0.012 - 10 ** (-0.15)) * 0.380 / 0.431
+    assert centre == pytest.approx(10 * math.log10(square), abs=1e-6)
+    assert -0.1 < centre < 0.0
+    # the same shape mirrored about the flip: saturation beside a 0 anchor
+    mirrored = [(-1.5, 0, -0.380), (-0.22, 0, -0.054), (-0.12, 0, -0.051), (1.5, 1, 0.380)]
+    centre = judge_meas.next_centre(mirrored, 0.0)
+    assert -0.12 < centre < 1.5
+    assert centre > 0.0
+
+
 def test_next_centre_fails_on_falling_decisions():
     with pytest.raises(judge_meas.NoFlip):
         judge_meas.next_centre([(-1.5, 1, -1.0), (1.5, 0, 1.0)])

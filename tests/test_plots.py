@@ -30,11 +30,11 @@ steps_passed = 4
 WHOLE_LEVELS = [254.39, 223.23, 193.48, 166.02, 141.15, 119.23, 100.23, 83.80]
 WHOLE_BITS = [0, 0, 1, 1, 1, 1, 0, 0]
 
-LOWER = [109.98, 110.46, 110.30, 110.26, 110.64, 110.91, 110.36, 109.98]
-UPPER = [223.50, 224.12, 222.58, 222.14, 223.47, 224.01, 222.69, 222.04]
+LOWER = [109.98, 110.46, 110.30, 110.26]
+UPPER = [223.50, 224.12, 222.58, 222.14]
 
 
-def judge_log(lower=LOWER, upper=UPPER, lower_error="-0.256", upper_error="-0.154"):
+def judge_log(lower=LOWER, upper=UPPER, lower_error="-0.256", upper_error="-0.150"):
     lines = ["wrong_decisions = 0", "bit_a0953_p000 = 0", f"lower_edge_error_db = {lower_error}",
              f"upper_edge_error_db = {upper_error}"]
     for edge, levels in (("lower", lower), ("upper", upper)):
