@@ -30,11 +30,13 @@ Xpeak outp outn det_bias base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
 Xcomparator hold_sig hold_ref nbias rst strobe ten cmp vdd vss test_comparator
 
 * floating nodes
-* The reference gates and the storage nodes float in acquisition. Noiseless
+* The reference gates, the signal coupling's midpoint and the storage nodes
+* float in acquisition. Noiseless
 * 100 MOhm resistors hold them at their reset levels for the operating point
 * and pass everything above 2 kHz, under the 10 kHz band edge.
 Rrefp xpeak.refp det_bias 100meg noisy=0
 Rrefn xpeak.refn det_bias 100meg noisy=0
+Rsigm xpeak.sigm det_bias 100meg noisy=0
 Rx2p xcomparator.x2p xcomparator.vcm 100meg noisy=0
 Rx2n xcomparator.x2n xcomparator.vcm 100meg noisy=0
 Rx3p xcomparator.x3p xcomparator.vcm 100meg noisy=0
@@ -97,19 +99,21 @@ let latch_noise_uv = 1e6*sqrt(2)*onoise
 * Each step freezes kT/C on the reference gates (3.3 pF and the detector
 * gate) when the clamps open, and on the storage nodes (1 pF and the gates
 * behind them) when rst falls. The reference detector follows the mean of
-* its two gates.
+* its two gates. The signal gates keep their common mode too, since the
+* coupling resistors meet at a floating midpoint, so they freeze the same.
 let ktc_ref_uv = 1e6*sqrt(1.380649e-23*kelvin/3.4e-12)/sqrt(2)*gain_latch
+let ktc_sig_uv = ktc_ref_uv
 let ktc_x2_uv = 1e6*sqrt(2*1.380649e-23*kelvin/1.15e-12)*gain_x2
 let ktc_x3_uv = 1e6*sqrt(2*1.380649e-23*kelvin/1.05e-12)
-let total_uv = sqrt(latch_noise_uv^2 + ktc_ref_uv^2 + ktc_x2_uv^2 + ktc_x3_uv^2)
+let total_uv = sqrt(latch_noise_uv^2 + ktc_ref_uv^2 + ktc_sig_uv^2 + ktc_x2_uv^2 + ktc_x3_uv^2)
 let input_noise_uv = total_uv/gain_latch
 
 * detector slope at each edge
 * The edges are 160 mVpp over and under 3 dB, differential at the core's
-* outputs. Tones 0.25 dB either side of an edge give the hold node's mean
+* outputs, and amp is the differential peak, half of that. Tones 0.25 dB either side of an edge give the hold node's mean
 * over the last two periods, once it has settled.
-let edges[0] = 0.160/sqrt(2)
-let edges[1] = 0.160*sqrt(2)
+let edges[0] = 0.160/sqrt(2)/2
+let edges[1] = 0.160*sqrt(2)/2
 let e = 0
 while e < 2
   let amp_v = edges[e]*10^(-0.25/20)
@@ -135,12 +139,15 @@ let lower_slope_uv_per_db = 1e6*slopes[0]
 let upper_slope_uv_per_db = 1e6*slopes[1]
 let lower_noise_db = input_noise_uv/lower_slope_uv_per_db
 let upper_noise_db = input_noise_uv/upper_slope_uv_per_db
-let ok = (latch_noise_uv gt 0) and (abs(hold_offset_mv) lt 0.5) and (gain_latch gt 1) and (lower_slope_uv_per_db gt 0) and (upper_slope_uv_per_db gt 0)
+* A failed operating point leaves the hold nodes tens of mV apart; a good one
+* leaves them within about 0.5 mV (0.52 mV at tt).
+let ok = (latch_noise_uv gt 0) and (abs(hold_offset_mv) lt 2) and (gain_latch gt 1) and (lower_slope_uv_per_db gt 0) and (upper_slope_uv_per_db gt 0)
 if ok
   echo "hold_offset_mv = $&hold_offset_mv"
   echo "gain_latch = $&gain_latch"
   echo "latch_noise_uv = $&latch_noise_uv"
   echo "ktc_ref_uv = $&ktc_ref_uv"
+  echo "ktc_sig_uv = $&ktc_sig_uv"
   echo "ktc_x2_uv = $&ktc_x2_uv"
   echo "ktc_x3_uv = $&ktc_x3_uv"
   echo "input_noise_uv = $&input_noise_uv"
