@@ -179,7 +179,8 @@ def stimulus(cases, vdd, bits, loose=None, relaxed=False):
     lines += [
         ".control",
         "set num_threads=1",
-        "option klu",
+        # No KLU: with it the reference's HBTs give NaN at the operating point
+        # ("temperature limiting function received NaN").
         # The operating point with ten low (every clamp off, the coupling caps'
         # far plates floating) failed gmin and source stepping at ss, -40 C,
         # 1.08 V with bcs passives (judge bench on 0e8caa4) and converges at
