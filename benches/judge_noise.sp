@@ -30,13 +30,11 @@ Xpeak outp outn det_bias base thl_p thl_n thu_p thu_n itest rst thsel ten tenb
 Xcomparator hold_sig hold_ref nbias rst strobe ten cmp vdd vss test_comparator
 
 * floating nodes
-* The reference gates, the signal coupling's midpoint and the storage nodes
-* float in acquisition. Noiseless
+* The reference gates and the storage nodes float in acquisition. Noiseless
 * 100 MOhm resistors hold them at their reset levels for the operating point
 * and pass everything above 2 kHz, under the 10 kHz band edge.
 Rrefp xpeak.refp det_bias 100meg noisy=0
 Rrefn xpeak.refn det_bias 100meg noisy=0
-Rsigm xpeak.sigm det_bias 100meg noisy=0
 Rx2p xcomparator.x2p xcomparator.vcm 100meg noisy=0
 Rx2n xcomparator.x2n xcomparator.vcm 100meg noisy=0
 Rx3p xcomparator.x3p xcomparator.vcm 100meg noisy=0
@@ -99,13 +97,11 @@ let latch_noise_uv = 1e6*sqrt(2)*onoise
 * Each step freezes kT/C on the reference gates (3.3 pF and the detector
 * gate) when the clamps open, and on the storage nodes (1 pF and the gates
 * behind them) when rst falls. The reference detector follows the mean of
-* its two gates. The signal gates keep their common mode too, since the
-* coupling resistors meet at a floating midpoint, so they freeze the same.
+* its two gates.
 let ktc_ref_uv = 1e6*sqrt(1.380649e-23*kelvin/3.4e-12)/sqrt(2)*gain_latch
-let ktc_sig_uv = ktc_ref_uv
 let ktc_x2_uv = 1e6*sqrt(2*1.380649e-23*kelvin/1.15e-12)*gain_x2
 let ktc_x3_uv = 1e6*sqrt(2*1.380649e-23*kelvin/1.05e-12)
-let total_uv = sqrt(latch_noise_uv^2 + ktc_ref_uv^2 + ktc_sig_uv^2 + ktc_x2_uv^2 + ktc_x3_uv^2)
+let total_uv = sqrt(latch_noise_uv^2 + ktc_ref_uv^2 + ktc_x2_uv^2 + ktc_x3_uv^2)
 let input_noise_uv = total_uv/gain_latch
 
 * detector slope at each edge
@@ -147,7 +143,6 @@ if ok
   echo "gain_latch = $&gain_latch"
   echo "latch_noise_uv = $&latch_noise_uv"
   echo "ktc_ref_uv = $&ktc_ref_uv"
-  echo "ktc_sig_uv = $&ktc_sig_uv"
   echo "ktc_x2_uv = $&ktc_x2_uv"
   echo "ktc_x3_uv = $&ktc_x3_uv"
   echo "input_noise_uv = $&input_noise_uv"

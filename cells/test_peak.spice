@@ -33,16 +33,10 @@ XMB8 bufrn nbias vss vss sg13_lv_nmos w=6u l=2u ng=6
 * signal coupling
 * The clamp stores the tone's value at the fall of rst on the caps. With
 * R*C at 1.1 us (1.5 us at wcs) it is gone by the lower strobe, 16 us later.
-* The two resistors meet at a floating midpoint, so they forget that value
-* differentially but keep the common mode that the clamps inject at the fall
-* of rst, as the floating refp and refn keep theirs. The comparator then sees
-* the same injection on both sides. With the resistors to det_bias only the
-* reference side kept it, 0.36 mV at ss_cold to 0.63 mV at ff_hot, and the
-* flips moved by 0.4 to 0.7 dB over the corners.
 XCC1 bufp sigp cap_cmim w=47u l=47u  ; 3.3 pF against the detector gates
 XCC2 bufn sign cap_cmim w=47u l=47u
-XRB1 sigp sigm vss rhigh w=0.5u l=101u  ; 330 kOhm to the midpoint, 1.1 us for the tone's difference
-XRB2 sign sigm vss rhigh w=0.5u l=101u
+XRB1 sigp det_bias vss rhigh w=0.5u l=101u  ; 330 kOhm, 1.1 us
+XRB2 sign det_bias vss rhigh w=0.5u l=101u
 
 * reference coupling
 * refp and refn float after rst. Dummy resistors give them the signal side's
@@ -53,14 +47,21 @@ XRB3 refp refp vss rhigh w=0.5u l=101u  ; dummy of XRB1
 XRB4 refn refn vss rhigh w=0.5u l=101u
 
 * clamps, on during rst
+* At the fall of rst each clamp leaves charge on its node. The signal side
+* loses it through XRB1 and XRB2, but refp and refn float and keep it, so it
+* adds to the threshold. With 2 um PMOS clamps it lifted refp and refn by
+* 0.36 mV at ss_cold to 0.63 mV at ff_hot and the flips moved by 0.4 to
+* 0.7 dB over the corners. At det_bias the NMOS clamps do not conduct, but
+* their overlap charge now cancels most of the 0.5 um PMOS's channel charge:
+* under 0.06 mV is left at any corner.
 XMS1 sigp rst det_bias vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
-XMS2 sigp rstb det_bias vdd sg13_lv_pmos w=2u l=0.13u  ; the PMOS conducts near vdd
+XMS2 sigp rstb det_bias vdd sg13_lv_pmos w=0.5u l=0.13u  ; about 5 kOhm, settles refp in 20 ns; leaves 11% of the tone on sigp during rst
 XMS3 sign rst det_bias vss sg13_lv_nmos w=0.5u l=0.13u
-XMS4 sign rstb det_bias vdd sg13_lv_pmos w=2u l=0.13u
+XMS4 sign rstb det_bias vdd sg13_lv_pmos w=0.5u l=0.13u
 XMS5 refp rst det_bias vss sg13_lv_nmos w=0.5u l=0.13u  ; matches XMS1
-XMS6 refp rstb det_bias vdd sg13_lv_pmos w=2u l=0.13u
+XMS6 refp rstb det_bias vdd sg13_lv_pmos w=0.5u l=0.13u
 XMS7 refn rst det_bias vss sg13_lv_nmos w=0.5u l=0.13u
-XMS8 refn rstb det_bias vdd sg13_lv_pmos w=2u l=0.13u
+XMS8 refn rstb det_bias vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * signal detector
 * The hold node has no reset switch. Its own sink brings it to the zero-input
