@@ -56,7 +56,7 @@ TIE_DB = 0.1
 # A run at the default settings that stops on a too small time step is run
 # once more with these tolerances. The reference's HBTs stopped a probe at
 # ff, 85 C, 1.32 V with wcs passives 9 ns into a strobe (judge bench on
-# 0e8caa4), and the same run went through with them, or with a smaller gmin or
+# 0e8caa4), and the same run went through with them, or with a larger gmin or
 # the trapezoidal rule. 10 pA and 10 uV lie far under the test path's 70 nA
 # branches and the 0.75 mV a dB of the hold nodes at the lower edge.
 RELAXED_OPTIONS = "option abstol=1e-11 vntol=1e-5"
@@ -183,10 +183,11 @@ def stimulus(cases, vdd, bits, loose=None, relaxed=False):
         # ("temperature limiting function received NaN").
         # The operating point with ten low (every clamp off, the coupling caps'
         # far plates floating) failed gmin and source stepping at ss, -40 C,
-        # 1.08 V with bcs passives (judge bench on 0e8caa4) and converges at
-        # once with gmin at 1e-11 S. That leaks under 0.01% of a stored level
-        # from a floating plate over the 16 us of a step.
-        "option gmin=1e-11",
+        # 1.08 V with bcs passives, with NaN in the reference's HBTs (judge
+        # bench on 0e8caa4 and 3c00283), and converges at once with gmin at
+        # 1e-10 S. In a bench of the test path's blocks that gmin moved the
+        # flips at ss_cold and ff_hot by under 0.01 dB.
+        "option gmin=1e-10",
         "ac lin 1 1e6 1e6",
         "let ztone = mag(v(outp) - v(outn))",
         "ac lin 1 1e3 1e3",

@@ -1,6 +1,6 @@
 * test_threshold: window threshold string and detector bias level
 .subckt test_threshold ithreshold det_bias base thl_p thl_n thu_p thu_n ten tenb vdd vss
-+ params: unit_len=34u upper_len=34.45u
++ params: unit_len=34u upper_len=32.7u
 
 * string sink
 * The reference's output current enters a cascoded mirror. Without the
@@ -22,7 +22,7 @@ XMN3 ithreshold tenb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; holds the sink off w
 * PMOS clamps off by 120 mV, and leaves its tail 0.29 V at ss_cold.
 XRA det_bias vdd vss rppd w=1u l=113u  ; 29 kOhm, detector bias 120 mV under vdd
 XRB thu_p det_bias vss rppd w=1u l=183u  ; 48 kOhm, base 0.36 V under vdd
-XRU1 thl_p thu_p vss rppd w=2u l={upper_len}  ; upper step, a little longer for the detector law
+XRU1 thl_p thu_p vss rppd w=2u l={upper_len}  ; upper step, 32.7 um centres the upper flips over the corners
 XRL1 base thl_p vss rppd w=2u l={unit_len}  ; lower threshold unit, 34/31.2 of the reference's unit, which centres the flips over the corners
 XRL2 thl_n base vss rppd w=2u l={unit_len}
 XRU2 thu_n thl_n vss rppd w=2u l={upper_len}

@@ -75,6 +75,33 @@ First judged step off at ss_cold
 Swapped threshold pairs stopped the judge bench
    With the threshold pairs swapped the flip search found no level and the bench exited with an error, so signoff took no wrong_decisions figure and the planted fault was not caught. The bench now prints the bits and currents, states why no flip was found, leaves judge_edge_error_db unprinted so that row fails as not measured, and exits 0. A failed simulation still exits 1. The planted fault itself is now aimed at test_steps_pass, one whole-circuit run at tt, where every step then fails, because four judge runs cost about 20 CPU-minutes of CI.
 
+Judge reference: string current over the corners
+   The first cut of the reference fed the threshold string from a plain NMOS mirror. Its output drain sat 0.25 to 0.55 V above the diode's over the corners and the string current moved by 3 to 9%, because the short mirror's output conductance turned the drain difference into current. A cascoded sink, whose cascode diode also lifts the reference's output to its branch voltage, holds the mirror's two drains together (the reference bench's settling and headroom rows at every corner).
+
+Comparator latch offset
+   The reworked comparator's latch gave an offset near 10 mV rms at its input, which its first two stages divide down but not far enough for the judge's budget. A weak tail and larger latch pairs bring it to about 2 mV rms.
+
+Reference side kept the clamps' charge
+   With the reference, the comparator and the chop in place, the judge bench put both flips 0.73 and 0.76 dB high at ff_hot and the lower flip 0.7 dB low at ss_cold, against 0.05 and 0.08 dB at tt (judge bench on 0e8caa4, extracted core, schematic test path). The same shift came out of the merge of the reference alone (0.58 dB at ff_hot on a626c97), so the thresholds' own flatness (35.5 to 35.6 mV at the taps) had uncovered it. A bench of the test path's blocks with an ideal tone showed that the detectors alone tie a sine with a DC difference at 1.413 times its size at every corner, and that the shift came from ahead of them. At the fall of rst each clamp leaves charge on its node: the signal side loses it through its 330 kOhm resistors, but refp and refn float and keep it, and the 2 um PMOS clamps left them 0.36 mV (ss_cold), 0.50 mV (tt) and 0.63 mV (ff_hot) high. Against a detector response near 0.75 mV a dB at the lower edge, and one that shrinks as the slope factor grows with temperature, that moved the flips by 0.4 to 0.7 dB over the corners. The followers added 0.26 dB more: at 2 uA their output resistance against the coupling network lost 4.4% of the tone at tt and 2.5 to 6.9% over the corners, while the reference's DC step lost nothing. The PMOS clamps are now 0.5 um wide, so the NMOS clamps' overlap charge cancels most of their channel charge (under 0.06 mV left at any corner), and the followers run at 6 uA. The block bench then ties within -0.12 to +0.15 dB of each edge at tt, ss_cold and ff_hot, and the threshold units were lengthened by 9% to centre them. Joining the signal side's two resistors at a floating midpoint, so that both sides keep their injection, was tried first and dropped: it passed the core's output common mode, which still moves by 0.1 to 0.2 mV after the release at ff_hot, straight to the signal detector.
+
+Chop edges in the judge bench
+   A smooth chop source with 4 ns edges, tried in the judge bench to save the time points of the PWL's breakpoints, saved 19% of the bits run but moved the lower flip at tt from -0.05 to +0.15 dB (judge bench on 0e8caa4): while both switch pairs of the chopper conduct, folp and foln move toward each other, and the longer the overlap the more hold_ref moves. The bench keeps the 1 ns PWL edges through 200 Ohm, which is nearer to the sequencer's kit buffer than a 4 ns edge.
+
+KLU and the reference's HBTs
+   With the sparse solver KLU the judge bench's operating point gave NaN in the reference's HBTs ("temperature limiting function received NaN") at tt and the run stopped, and with self-heating off it still did not converge. The judge bench uses the default solver. The whole-circuit run, which keeps KLU, prints the same message once at its operating point and then converges by gmin stepping.
+
+Operating point with the test path off
+   At ss, -40 C, 1.08 V with bcs passives the judge bench's operating point (ten low, every clamp off, the coupling caps' far plates floating) failed gmin and source stepping with NaN in the reference's HBTs, so its output impedance and the tone came out zero and the bench stopped on a step that measured 0 mVpp (judge bench on 0e8caa4, and again with gmin at 1e-11 S on 3c00283). With gmin at 1e-10 S it converges at once. In a bench of the test path's blocks that gmin moved the flips at ss_cold and ff_hot by under 0.01 dB.
+
+Probe run stopping in the reference's HBTs
+   A probe run at ff, 85 C, 1.32 V with wcs passives stopped on a too small time step 9 ns into an upper strobe, naming one of the reference's HBTs (judge bench on 0e8caa4). The same run went through with wider absolute tolerances, with a larger gmin or with the trapezoidal rule. A run at the default settings that stops that way is now run once more with abstol 1e-11 and vntol 1e-5, and one that stops again fails.
+
+Flip search on a saturating latch input
+   At ss_cold the search for the upper flip never bracketed it in four rounds (judge bench on 0e8caa4): the latch input saturates near +50 mV just above the flip, so two probes 0.1 dB apart pointed 1.5 dB below the bracket and each later round moved only 0.15 dB. When both ends of the bracket agree with their decisions and the line through the nearest points leaves the bracket, the search now takes the line through the bracket's ends.
+
+Judge noise deck
+   The decision-noise deck's first runs gave a zero noise (the noise source had no AC value, and the integrated noise was read from a plot name that another analysis had taken) and measured the detectors' slope at twice the edges' amplitude. It now fails on zero noise and takes its tones at each edge's differential peak.
+
 Sequencer and co-simulation
 ---------------------------
 
