@@ -181,13 +181,6 @@ def stimulus(cases, vdd, bits, loose=None, relaxed=False):
         "set num_threads=1",
         # No KLU: with it the reference's HBTs give NaN at the operating point
         # ("temperature limiting function received NaN").
-        # The operating point with ten low (every clamp off, the coupling caps'
-        # far plates floating) failed gmin and source stepping at ss, -40 C,
-        # 1.08 V with bcs passives, with NaN in the reference's HBTs (judge
-        # bench on 0e8caa4 and 3c00283), and converges at once with gmin at
-        # 1e-10 S. In a bench of the test path's blocks that gmin moved the
-        # flips at ss_cold and ff_hot by under 0.01 dB.
-        "option gmin=1e-10",
         "ac lin 1 1e6 1e6",
         "let ztone = mag(v(outp) - v(outn))",
         "ac lin 1 1e3 1e3",

@@ -12,9 +12,9 @@ The cascade has six differential cells, AC-coupled through cap_cmim with their i
 
     A = gm_in / (gm_d + g_o + 2 g_b(vctrl))
 
-and once 2 g_b is a few times gm_d the gain falls by 20 log10(e)/(n V_T) for each volt, about 260 dB/V per cell at 27 C for n = 1.3 (the model bench fits n = 1.21 at tt). C2 is three copies of the controlled cell in parallel for noise, so its law matches the others. C6 is a resistor-loaded pair with 20 dB of gain that takes the output swing, so no bridge sees a large signal. Every bias is mirrored from iref, and there is no feedback amplifier and no self-biased block.
+and once 2 g_b is a few times gm_d the gain falls by 20 log10(e)/(n V_T) for each volt, about 260 dB/V per cell at 27 C for n = 1.3 (the model bench fits n = 1.21 at tt). C2 is three copies of the controlled cell in parallel for noise, so its law matches the others. C6 is a resistor-loaded pair with 20 dB of gain that takes the output swing, so no bridge sees a large signal. Every bias of the cascade is mirrored from iref, and the cascade has no feedback amplifier and no self-biased block. The test path's judge reference (below) is both, and brings its start-up and loop rows.
 
-The test mode sets eight gain steps from a DAC of seven rppd units hung on the gate of a replica bridge. The replica is four bridge units, placed in common centroid among the bridges, diode-connected on a half-cell built from the controlled cells' unit devices. It carries the string current (6.73 uA at tt in the string bench on the extracted core, CI on 8e53f9a), and a matched mirror takes that current back out of the half-cell, so the half-cell's diode carries the cells' diode current. The replica's gate V_G0 therefore follows the bridge threshold, the common mode and vdd, and so do the taps. A signal detector on outp and outn and an identical reference detector on DC taps of a threshold string feed a latched comparator, which the sequencer strobes against the lower and the upper edge of the window in every step.
+The test mode sets eight gain steps from a DAC of seven rppd units hung on the gate of a replica bridge. The replica is four bridge units, placed in common centroid among the bridges, diode-connected on a half-cell built from the controlled cells' unit devices. It carries the string current (6.73 uA at tt in the string bench on the extracted core, CI on 8e53f9a), and a matched mirror takes that current back out of the half-cell, so the half-cell's diode carries the cells' diode current. The replica's gate V_G0 therefore follows the bridge threshold, the common mode and vdd, and so do the taps. A signal detector on outp and outn and an identical reference detector on DC taps of a threshold string feed a latched comparator, which the sequencer strobes against the lower and the upper edge of the window in every step. The threshold string hangs from vdd and carries a current that a Banba current-mode bandgap on npn13G2 forces across rppd units of the same kind, through a cascoded sink, so each threshold is a ratio of rppd units times a bandgap voltage and the sheet resistance cancels; the reference is on only in test mode. The comparator's first stage has PMOS diode loads, so a device voltage sets its output level, and its gain is in the second stage. In the 16 clocks before each strobe the sequencer swaps the selected taps between the two reference followers at every clock (chop), so the reference detector's two devices take turns, as the tone makes the signal detector's do, and their mismatch averages out.
 
 Pins
 ----
@@ -128,7 +128,9 @@ Output level of each test step against the window at each corner (whole circuit 
 
 .. image:: judge_thresholds.png
 
-The judge's measured flip levels against the window edges at each corner, at eight tone phases (judge bench, extracted core, schematic test path).
+The judge's measured flip levels against the window edges at each corner, at four tone phases 45 degrees apart (judge bench, extracted core, schematic test path).
+
+The judge bench's transient is noiseless. The decision noise is an estimate: .noise of the detectors and the comparator in acquisition, with the kT/C that each step freezes on the reference gates and the storage nodes, referred to the tone level through the detectors' slope at each edge (benches/judge_noise.sp, schematic test path, outside CI on 3c00283). It is 0.09 (ss_cold) to 0.21 dB rms (ff_hot) at the lower edge, 0.14 dB rms at tt, and 0.03 to 0.06 dB rms at the upper edge, against 1.5 dB between each bit step and its edge. At the lower edge that is more than the plan's 0.1 dB rms budget away from ss_cold (signoff/pending).
 
 Test mode
 ---------
@@ -143,11 +145,11 @@ The tester sets test_en, drives a 1 MHz differential tone and pulses start. The 
    * - 0 to 15
      - tap selected, detectors in reset, comparator offset stored (rst_det high)
    * - 16 to 80
-     - detectors acquire the tone against the lower threshold
+     - detectors acquire the tone against the lower threshold; chop high at the even clocks 64 to 78
    * - 80
      - strobe against the lower threshold
    * - 81 to 144
-     - upper threshold selected (thsel high)
+     - upper threshold selected (thsel high); chop high at the even clocks 128 to 142
    * - 144
      - strobe against the upper threshold, the step's bit is stored
    * - 145 to 159

@@ -91,7 +91,7 @@ KLU and the reference's HBTs
    With the sparse solver KLU the judge bench's operating point gave NaN in the reference's HBTs ("temperature limiting function received NaN") at tt and the run stopped, and with self-heating off it still did not converge. The judge bench uses the default solver. The whole-circuit run, which keeps KLU, prints the same message once at its operating point and then converges by gmin stepping.
 
 Operating point with the test path off
-   At ss, -40 C, 1.08 V with bcs passives the judge bench's operating point (ten low, every clamp off, the coupling caps' far plates floating) failed gmin and source stepping with NaN in the reference's HBTs, so its output impedance and the tone came out zero and the bench stopped on a step that measured 0 mVpp (judge bench on 0e8caa4, and again with gmin at 1e-11 S on 3c00283). With gmin at 1e-10 S it converges at once. In a bench of the test path's blocks that gmin moved the flips at ss_cold and ff_hot by under 0.01 dB.
+   At ss, -40 C, 1.08 V with bcs passives the judge bench's operating point (ten low, every clamp off, the coupling caps' far plates floating) failed gmin and source stepping with NaN in the thermal limiting of the reference's HBTs, so its output impedance and the tone came out zero and the bench stopped on a step that measured 0 mVpp (judge bench on 0e8caa4). A larger gmin helped on one commit and not on the next (3c73643). The HBTs' self-heating is now off (selft=0): a unit carries at most 5 uA under 1 V and would heat by under 0.1 K, and the operating point then converges at the default gmin.
 
 Probe run stopping in the reference's HBTs
    A probe run at ff, 85 C, 1.32 V with wcs passives stopped on a too small time step 9 ns into an upper strobe, naming one of the reference's HBTs (judge bench on 0e8caa4). The same run went through with wider absolute tolerances, with a larger gmin or with the trapezoidal rule. A run at the default settings that stops that way is now run once more with abstol 1e-11 and vntol 1e-5, and one that stops again fails.

@@ -176,5 +176,61 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - The string current source runs in weak inversion (W/L 60) and C6's PMOS source is 28 um2 with L = 2 um, under the rule of row 2 (0.25 V overdrive, 50 um2).
      - low
      - None yet. The string source is set by headroom (only this way does it keep its saturation voltage plus 50 mV at the sign-off corners) and C6's source by its output capacitance. C6 sets no V_ocm that the replica must match. The string source's mirror error does reach the replica's V_ocm through the matched sink, and the step gains under mismatch include it.
-     - ``string_source_margin`` and ``test_word_agrees_mismatch``, listed in signoff/pending.
+     - ``string_source_margin`` and ``test_word_agrees_mismatch``. The plan now holds the rule of row 2 as a first-cut target, not a row (architecture, "Budgets"), so these two devices stay as they are for the reasons above and the rule left signoff/pending.
+   * - 31
+     - The thresholds still scaled with the rppd sheet. At ss, -40 C, 1.08 V with bcs passives the judge bench gave judge_edge_error 1.430 dB with no wrong bit, and at ff, 85 C, 1.32 V with wcs passives 1.347 dB, and 3, 16, 16 and 5 wrong bits in four mismatch samples there (judge bench outside CI on b11d8ce, before any change; both crossings are now in scripts/crossings.toml with ss at 85 C and ff at -40 C beside them).
+     - high
+     - A Banba current-mode bandgap on npn13G2 (cells/test_reference.spice) forces VBE and VT*ln(8) across rppd units and feeds the threshold string through a cascoded sink, so each threshold is a ratio of rppd units times a bandgap voltage; the lower pair moved by 0.3% over tt, ss_cold and ff_hot in a bench of the test path's blocks (outside CI on 0e8caa4). The reference has a start-up circuit, prints its mirror and amplifier headroom, and is on only in test mode. With it the judge gives {R31}.
+     - ``judge_edge_error`` at every corner; the judge bench at every crossing and under mismatch at the worst (doc/crossings.rst); ``reference_start``, ``reference_settling``, ``reference_off_current``, ``reference_mirror_headroom``, ``reference_amplifier_headroom`` and ``reference_phase_margin`` at every corner.
+   * - 32
+     - The comparator's first stage lost its gain at ff, 85 C, 1.32 V with wcs passives, because its outputs sat an I times rppd drop under vdd while its inputs followed det_bias.
+     - high
+     - The first stage's loads are PMOS diodes beside sources from a vcm replica, so a device voltage sets its output level, and a cross-coupled second stage load takes the gain. The comparator bench prints the input pair's vds minus vdsat in reset: 222.7 mV at ff_hot, the least of the four corners, and 183.0 mV at ff, 85 C, 1.08 V with bcs passives, the least of the eleven crossings (crossings outside CI on 3c73643).
+     - ``comparator_headroom`` at every corner; the comparator bench at every crossing (doc/crossings.rst).
+   * - 33
+     - The reference detector's pair mismatch reached the threshold: one device carries hold_ref for a DC difference, so its offset adds, and a 1 mV source on XMD4's gate moved the lower flip at tt by 0.36 dB. No row held the edge error under mismatch, and the decision noise was not estimated.
+     - high
+     - The sequencer swaps the selected taps between the two reference followers at every clock in the 16 clocks before each strobe (test_peak's chopper), so the two devices take turns as the tone makes them do on the signal side. The same 1 mV source now moves the lower flip from -0.028 to -0.037 dB and the upper from +0.060 to +0.090 dB (judge bench at tt outside CI on 3c00283, tests/cases/reference_offset_1mv.patch). ``judge_edge_error_mismatch`` and ``judge_edge_error_mismatch_hot`` hold the edge error in every sample that CI runs. The decision noise, estimated from .noise of the detectors and the comparator with the sampled kT/C terms (benches/judge_noise.sp), is 0.09 to 0.21 dB rms at the lower edge and 0.03 to 0.06 dB rms at the upper over the corners and two crossings (outside CI on 3c00283); the datasheet states it as an estimate.
+     - ``judge_edge_error_mismatch`` (four samples at tt) and ``judge_edge_error_mismatch_hot`` (four at ff_hot); the 1 mV known-answer run.
+   * - 34
+     - Input compression stops improving below about 20 dB of gain (5.2 mVpp at the top to 16.5 mVpp at -8.3 dB on the extracted core at tt), because C1's fixed gain feeds C2 before any bridge acts.
+     - high for the product (no binding row)
+     - Open: the companion range, stepped attenuation ahead of the first active device, is planned and not built. Listed in signoff/pending as companion_range.
+     - None yet; the plan names input 1 dB compression at each companion step at every corner.
+   * - 35
+     - The core's signal nets are long and their halves unequal (o2p 159 fF against o2n 119 fF), and the bandwidth at the top falls from 26.8 MHz on the schematic to 19.5 MHz extracted.
+     - medium
+     - Open: the floorplan along the chain is planned and not drawn. Listed in signoff/pending as chain_floorplan.
+     - None yet; the plan names p and n wiring capacitance, couplings between stages and the extracted bandwidth against the schematic.
+   * - 36
+     - CI neared its time limit on a small machine: 175 to 183 CPU-minutes in the project's own runs, 90 to 106 minutes on two cores.
+     - medium
+     - {R36}
+     - CI's printed CPU time and the table of CPU time by bench in the README.
+   * - 37
+     - A shunt divider at g1 would load the input at step 0 and float its plate (plan review).
+     - high
+     - The plan now bounds what step 0 may add at g1 and forbids a floating node; this build adds no companion range, so nothing was built against it. Part of companion_range in signoff/pending.
+     - None yet.
+   * - 38
+     - The companion range's compression floor and step accuracy could not hold together as first written (plan review).
+     - high
+     - The plan takes the floor with the analog range at 30 dB of gain and asks for steps from ratios of like passives; not built in this build. Part of companion_range in signoff/pending.
+     - None yet.
+   * - 39
+     - The judge reference could still be settling at the first decision: 1% of string current error at the release of reset misreads the first step by about 1.4 dB, and 0.05 dB needs 0.04%.
+     - high
+     - The reference bench ramps the supply from 0 V and, separately, raises ten on a live supply, and reads the string current 12 us after ten rises against its final value. It is under 0.001% at every corner and at every crossing, ss, -40 C, 1.08 V with bcs passives included (crossings outside CI on 3c73643), so the 32-clock warm-up stands and the sequencer's timing did not change.
+     - ``reference_settling`` at every corner; the reference bench at every crossing (doc/crossings.rst).
+   * - 40
+     - A chain floorplan would separate the replica half-cell from the cells, and a supply drop between them would move every step (plan review).
+     - high
+     - Open with the floorplan: the plan splits the half-cell into four units beside C2 to C5 with wide straps and a printed drop of at most 0.1 mV. Part of chain_floorplan in signoff/pending.
+     - None yet.
+   * - 41
+     - CI could not fall to 150 CPU-minutes by cutting whole runs, which carry locked rows (plan review).
+     - medium
+     - {R41}
+     - The table of CPU time by bench in the README.
 
+Rows 31 to 36 are the findings of the review of the second build, and rows 37 to 41 those of the review of the plan for the third build (the project's design review, sections "Review of the second build" and "Review of the plan for the third build"). Each of them names the run that showed it there, and the fix and the covering run here. With these rows entered, the plan for this build has had its independent review; a later change of architecture brings its own.
