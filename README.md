@@ -1,16 +1,18 @@
 # Helvane IF VGA
 
-Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 to 2 MHz IF of an always-on wake-up receiver. It is built on IHP SG13G2 sg13_lv MOS at 1.2 V. Six AC-coupled differential cells form the cascade, and four of them carry the gain law. Each controlled cell has an NMOS bridge across its outputs, biased in subthreshold, whose conductance rises exponentially with vctrl, so the gain falls in dB linearly with no exponential generator. A production test mode sets eight gain steps from an on-chip DAC referred to a replica bridge, judges the tester's 1 MHz tone with two matched peak detectors and a latched comparator, and returns a pass/fail word from a SystemVerilog sequencer.
+Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 to 2 MHz IF of an always-on wake-up receiver. It is built on IHP SG13G2 sg13_lv MOS at 1.2 V. Six AC-coupled differential cells form the cascade, and four of them carry the gain law. Each controlled cell has an NMOS bridge across its outputs, biased in subthreshold, whose conductance rises exponentially with vctrl, so the gain falls in dB linearly with no exponential generator. A production test mode sets eight gain steps from an on-chip DAC referred to a replica bridge, judges the tester's 1 MHz tone with two matched peak detectors against thresholds set by a bandgap reference, with the reference detector's inputs chopped before each decision, and a latched comparator, and returns a pass/fail word from a SystemVerilog sequencer.
 
 ```
  inp/inn ─AC─[C1 fixed]─AC─[C2]─AC─[C3]─AC─[C4]─AC─[C5]─AC─[C6 fixed]─┬─► outp/outn (100 fF each)
                              ▲     ▲     ▲     ▲                       │
                              └─────┴─vbridge─────┘                      AC
-            vctrl ──► [mux] ◄── DAC taps ◄──[DAC string]   [threshold string] ─► [reference detector]
-                                              │                          [signal detector] ◄┘
- iref ──► [bias mirrors] ──► tails, CM, istr  [four-unit replica bridge on a half-cell]  │
-                                                                              [latched comparator]
-          clk, rst_n, test_en, start ──► [sequencer, SystemVerilog, d_cosim] ◄──────────┘
+            vctrl ──► [mux] ◄── DAC taps ◄──[DAC string]                  │
+                                                            [signal detector] ◄┘
+ [judge reference, bandgap on npn13G2] ──► [threshold string] ─chop─► [reference detector]
+                                                                   │
+ iref ──► [bias mirrors] ──► tails, CM, istr   [four-unit replica bridge]   [latched comparator]
+                                                                   │
+          clk, rst_n, test_en, start ──► [sequencer, SystemVerilog, d_cosim] ◄─┘
                                                 └──► word[7:0], done
 ```
 
@@ -58,7 +60,7 @@ The judge's mismatch samples at ss_hot run outside CI, because they would take C
 
 CI on 8 cores took 1808 s (30 minutes) of wall time and 183.2 CPU-minutes on ece03ae, and 1739 s and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the twelve judge runs are most.
 
-The design has no feedback amplifier and no self-biased block, since every bias is mirrored from iref, so there is no stability or start-up row. It has no memory.
+The cascade's biases are all mirrored from iref. The test path's judge reference is self-biased and has a feedback amplifier, so it brings its own rows: start-up (the string current after a supply ramp from 0 V and after ten rises on a live supply, at least 3 uA, and settled within 0.04% 12 us after ten rises), its current with ten low, its mirror and amplifier headroom, and the phase margin of its loop (at least 45 degrees, from a double-injection AC analysis), all at every corner. The design has no memory.
 
 ## Commands
 
