@@ -6,7 +6,7 @@ The judging half of the test path has its own threshold string (test_threshold),
 Threshold string
 ----------------
 
-Four 1 uA units of the test bias diode feed an NMOS mirror that sinks 4 uA through an rppd string hung from vdd. The drop from vdd to base copies C6's load drop (rppd times an iref mirror), so the reference followers see about the common mode of outp and outn. A tap 70 mV under vdd biases the detector gates. The string is off while ten is low.
+In the second build, four 1 uA units of the test bias diode fed an NMOS mirror that sank 4 uA through an rppd string hung from vdd, so the thresholds followed the rppd sheet. In the third build the string's current comes from the judge reference instead (section "Third build" below); the string itself is as described here, with its unit lengths re-centred. The drop from vdd to base copies C6's load drop (rppd times an iref mirror), so the reference followers see about the common mode of outp and outn. A tap 70 mV under vdd biases the detector gates. The string is off while ten is low.
 
 .. list-table::
    :header-rows: 1
@@ -49,15 +49,15 @@ Judge bench
 
 The bench (benches/judge_bench.py with benches/judge.sp) instantiates vga_core and test_path. The tone and C6's offset enter as differential currents into outp and outn, scaled by the output impedance that an AC analysis finds first, so they see the core's own output impedance with 100 fF and the followers on each output. Each step's level is a least-squares sine fit at 1 MHz to the simulator's own time points over the whole periods before each strobe.
 
-The first run has 33 steps: four levels 1.5 dB either side of each edge at eight tone phases, and one step with a 17 mV differential offset at C6's output. Every step holds one constant tone, as the tester does, and every run starts as the sequencer does, with the test path on for 32 clocks (8 us) with tap0 selected and rst held before the first step. With det_bias 70 mV under vdd the first step then read its latch input 27 mV (0.37 dB) off at ss_cold, so the bench ran a whole step ahead of its cases. With det_bias 120 mV under vdd the first step's latch input at ss_cold lies within 3 mV of the seven later steps at the same level (commit d3ee367 with the bench's warm-up), so the bench now reads every step, and the warm-up that it tests is the one of the test. The run gives the bits, the currents and, for every edge and phase, an estimate of the flip level. The estimate is where the latch input (x3p minus x3n, 5 ns ahead of the strobe) crosses zero, on a line in level squared through the two steps that bracket the edge. We read the latch input rather than the second-stage input because the second stage's 0.6 us pole removes most of the 2 MHz detector ripple. At tt the second-stage input still swings the estimates by +/- 0.15 dB with the tone phase, while the latch input agrees with the decisions to within about 0.1 dB.
+The first run has 17 steps: four levels 1.5 dB either side of each edge at four tone phases 45 degrees apart, and one step with a 17 mV differential offset at C6's output. Up to the third build it had eight phases (33 steps); a phase and the phase 180 degrees on meet the strobe at the same point of the detectors' 2 MHz ripple, and over eight phases at tt and ff_hot each such pair gave flips within 0.03 dB of each other (judge bench on 0e8caa4). Every step holds one constant tone, as the tester does, and every run starts as the sequencer does, with the test path on for 32 clocks (8 us) with tap0 selected and rst held before the first step. With det_bias 70 mV under vdd the first step then read its latch input 27 mV (0.37 dB) off at ss_cold, so the bench ran a whole step ahead of its cases. With det_bias 120 mV under vdd the first step's latch input at ss_cold lies within 3 mV of the seven later steps at the same level (commit d3ee367 with the bench's warm-up), so the bench now reads every step, and the warm-up that it tests is the one of the test. The run gives the bits, the currents and, for every edge and phase, an estimate of the flip level. The estimate is where the latch input (x3p minus x3n, 5 ns ahead of the strobe) crosses zero, on a line in level squared through the two steps that bracket the edge. We read the latch input rather than the second-stage input because the second stage's 0.6 us pole removes most of the 2 MHz detector ripple. At tt the second-stage input still swings the estimates by +/- 0.15 dB with the tone phase, while the latch input agrees with the decisions to within about 0.1 dB.
 
 Probe steps then find the flip level of the worst phase of each edge by decisions. Each round has two steps for every edge under search, at 0.05 dB below and above a centre, with the tone held at the phase under search for the whole step. The upper decision must follow a lower strobe on the same tone, as in the test. With the lower half at the lower edge's level, the upper flip at ff_hot came out 0.14 dB lower. A flip counts as found when a 0 and a 1 lie at most 0.13 dB apart (0.1 dB plus the scatter of the measured levels), and it is their midpoint. After a round that does not bracket it, the next centre comes from the latch input of the bracket's nearer end and its nearest neighbour, on a line in level squared, with the decision threshold taken from the flips already found on that edge. If a round fails on the same side as the one before, the next pair moves at least twice as far.
 
-The estimates of an edge share most of their error, so once some flips of an edge are found, that edge's other estimates move by the mean difference. If another phase then has the larger error by more than 0.1 dB, it is searched next. The bench stops after four rounds.
+The estimates of an edge share most of their error, so once some flips of an edge are found, that edge's other estimates move by the mean difference. If another phase then has the larger error by more than 0.1 dB, it is searched next. The bench stops after four rounds. When both ends of the bracket agree with their decisions and the line through the anchor and its neighbour leaves the bracket, which happens where the latch input saturates just beside the flip, the next centre comes from the line through the bracket's ends.
 
 Some runs give no flip level. A flip may lie more than 1.5 dB from its edge, which the bits already show as wrong (a stuck comparator, or swapped thresholds), the latch input may not cross zero between the two bit steps, or decisions may fall with level over more than 0.3 dB. Then the bench prints the bits and currents, names the reason on stderr and prints no judge_edge_error_db, so the row on it fails as not measured. A failed simulation or a step whose measured level is more than 0.3 dB from its target ends the run with exit status 1. Decisions that fall with level over a band of 0.3 dB or less count as found, at the end of the band farther from the edge.
 
-The 33-step run takes a looser truncation error (trtol = 20 and a 100 ns largest step) because the bits lie 1.5 dB from the edges and its estimates only place the probes. It has about 30% fewer time points, and the latch input moves by under 0.05 dB. The probe runs keep the default trtol and a 50 ns largest step.
+The first run takes a looser truncation error (trtol = 20 and a 100 ns largest step) because the bits lie 1.5 dB from the edges and its estimates only place the probes. It has about 30% fewer time points, and the latch input moves by under 0.05 dB. The probe runs keep the default trtol and a 50 ns largest step. A loose run that stops on a too small time step runs again with the probes' settings, a run at those settings that stops runs once more with abstol 1e-11 and vntol 1e-5, and a run that stops then fails.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The 33-step run takes a looser truncation error (trtol = 20 and a 100 ns largest
    * - Figure
      - Meaning
    * - wrong_decisions
-     - wrong bits in the 33 steps
+     - wrong bits in the bit steps (17 since the third build)
    * - judge_edge_error_db
      - worst distance of a flip level from its window edge
    * - lower_edge_error_db, upper_edge_error_db
