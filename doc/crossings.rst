@@ -1,7 +1,9 @@
 Crossings of the ranges
 =======================
 
-Besides the four sign-off corners, the specification's ranges allow crossings of process, temperature, supply and passives that no corner covers. The benches of each block ran once at seven of them, outside CI, with the configuration of ``make crossings`` (scripts/crossings.toml, which adds these corners to signoff/vga.toml). The law, noise and compression benches ran on commit c030676 and the model bench on commit d60c9fb, whose core and blocks are those of the final design. The test path changed after them (the mux switches and the detector bias), so the judge, supply, string and enable-drop benches ran again on commit 51bd3e7, whose circuits and benches are those of 8e53f9a. The core is its merged extraction, as in CI, and the test path, bias string and logic cells are schematic. There is one run at each crossing, without mismatch.
+Besides the four sign-off corners, the specification's ranges allow crossings of process, temperature, supply and passives that no corner covers. The benches of each block ran once at each of eleven crossings, outside CI, with the configuration of ``make crossings`` (scripts/crossings.toml, which adds these corners to signoff/vga.toml). The core is its merged extraction, as in CI, and the test path, bias string and logic cells are schematic. There is one run at each crossing without mismatch, and mismatch samples where a section says so.
+
+The first seven crossings are those of the second build: the law, noise and compression benches ran there on commit c030676 and the model bench on commit d60c9fb, whose core and blocks are those of this build, and the string and enable-drop benches on commit 51bd3e7 (string and enable-drop figures unchanged by this build's test path, which changed only the judge). Four crossings came with the third build, ss with bcs passives at -40 C and at 85 C and ff with wcs passives at 85 C and at -40 C, because the sign-off corners pair ss with wcs and ff with bcs, where the passives cancel part of the process and temperature shift; every bench of every block ran at those four on commit 3c73643. The judge, its reference and the comparator changed in the third build, so their benches ran at all eleven crossings on the third build's test path (section "Judge").
 
 Gain core
 ---------
@@ -73,8 +75,40 @@ Gain core
      - 5.73
      - 701
      - 279.5
+   * - ss, -40 C, 1.08 V, bcs
+     - 65.5
+     - 46.1
+     - 22.4
+     - 0.893
+     - 6.46
+     - 580
+     - 272.2
+   * - ss, 85 C, 1.08 V, bcs
+     - 65.8
+     - 34.8
+     - 20.6
+     - 0.825
+     - 11.97
+     - 449
+     - 274.4
+   * - ff, 85 C, 1.32 V, wcs
+     - 66.9
+     - 40.5
+     - 18.4
+     - 1.099
+     - 9.31
+     - 616
+     - 284.5
+   * - ff, -40 C, 1.32 V, wcs
+     - 66.4
+     - 51.5
+     - 20.3
+     - 1.162
+     - 5.56
+     - 760
+     - 282.7
 
-Every row of the core holds at every crossing. The noise is the tightest: 11.90 nV/rtHz at ff, 85 C, 1.08 V with bcs passives, 0.9% under the 12 nV/rtHz limit (on the extracted core; the specification sets noise on the schematic). The gain at the top there is 34.8 dB, 2.8 dB over its limit, because the hot, fast and low-supply corner has the least headroom for the load resistors.
+Every row of the core holds at every crossing. The noise is the tightest: 11.97 nV/rtHz at ss, 85 C, 1.08 V with bcs passives, 0.2% under the 12 nV/rtHz limit, and 11.90 nV/rtHz at ff, 85 C, 1.08 V with bcs passives (on the extracted core; the specification sets noise on the schematic). The gain at the top is lowest at those two hot, low-supply crossings (34.8 dB, 2.8 dB over its limit), which have the least headroom for the load resistors.
 
 Enable drop and model
 ---------------------
@@ -122,11 +156,31 @@ Enable drop and model
      - 0.0052
      - 0.001
      - 0.242
+   * - ss, -40 C, 1.08 V, bcs
+     - 0.0023
+     - 0.0050
+     - 0.0002
+     - 0.286
+   * - ss, 85 C, 1.08 V, bcs
+     - 0.0017
+     - 0.0018
+     - 0.0009
+     - 0.271
+   * - ff, 85 C, 1.32 V, wcs
+     - 0.0003
+     - 0.0003
+     - 0.001
+     - 0.194
+   * - ff, -40 C, 1.32 V, wcs
+     - 0.00008
+     - 0.0052
+     - 0.001
+     - 0.206
 
 All three hold at every crossing with wide margins (limits 1 mV, 2 uA, 0.1 mV and 0.5 dB). The whole-circuit and near-edge benches did not run at the crossings, since each takes 5 to 7 CPU-minutes a run.
 
-Test path
----------
+String source
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -135,53 +189,168 @@ Test path
      - String source margin (mV)
      - Source minus sink (%)
      - Replica V_ocm (mV)
-     - Judge wrong bits
-     - Judge edge error (dB)
    * - ff, 85 C, 1.08 V, bcs
      - 34.5
      - +0.61
      - +0.20
-     - 0
-     - 0.676
    * - ff, -40 C, 1.32 V, bcs
      - -11.7
      - -1.35
      - -0.36
-     - 0
-     - 0.319
    * - sf, 27 C, 1.2 V
      - -31.7
      - -0.92
      - -0.28
-     - 0
-     - 0.111
    * - fs, 27 C, 1.2 V
      - 70.8
      - +0.17
      - +0.05
-     - 0
-     - 0.098
    * - ss, 27 C, 1.08 V, bcs
      - 35.9
      - -0.06
      - -0.02
-     - 0
-     - 1.067
    * - sf, -40 C, 1.32 V
      - -59.7
      - -4.01
      - -1.14
-     - 0
-     - 0.073
    * - fs, -40 C, 1.32 V
      - 40.4
      - -0.90
      - -0.24
+   * - ss, -40 C, 1.08 V, bcs
+     - 15.5
+     - -1.13
+     - -0.33
+   * - ss, 85 C, 1.08 V, bcs
+     - 45.8
+     - +0.45
+     - +0.15
+   * - ff, 85 C, 1.32 V, wcs
+     - 8.0
+     - +0.21
+     - +0.08
+   * - ff, -40 C, 1.32 V, wcs
+     - -15.3
+     - -1.41
+     - -0.37
+
+The string source is short of its saturation voltage plus 50 mV at four crossings: ff, -40 C, 1.32 V with bcs passives (-11.7 mV) and with wcs passives (-15.3 mV), sf, 27 C, 1.2 V (-31.7 mV) and sf, -40 C, 1.32 V (-59.7 mV). There the source delivers up to 4% less than its sink, and the replica V_ocm moves by up to 1.14 mV. The source needs vdd minus V_G0 of at least its saturation voltage plus 50 mV. V_G0 follows the NMOS threshold at the cascade's common mode and is highest where the NMOS is slow and the supply high (1.208 V at sf, -40 C, 1.32 V, where vdd minus V_G0 is 112 mV). Two designs were tried (design failures, "String current lost under the string" and "String source short of headroom at the crossings"). A 50u/10u source gave 0.125 V against its 0.109 V saturation voltage at ss_cold. Moving the threshold taps to a string of their own and running a 300u/5u source in deep weak inversion, where its saturation voltage is about 4 kT/q, gave 11 to 43 mV of margin at the four sign-off corners. A PMOS source in weak inversion still needs about 80 mV (4 kT/q) at -40 C plus the 50 mV margin, more than the 112 mV that sf, -40 C, 1.32 V leaves, so no PMOS source between vdd and the string meets the margin there. Meeting it would need the string referred to a node above V_G0, which changes the architecture; it stays in signoff/pending as string_source_crossings.
+
+Judge
+-----
+
+The judge bench (extracted core, schematic test path) ran at every crossing on the third build's test path: at the first seven on commit 2aaef80, at ss, -40 C, 1.08 V with bcs passives on 24e282b, whose circuits and benches are those of 2aaef80, and at the other three new ones on commit 3c73643, which differs from them only in the reference's HBT self-heating (under 0.1 K of heating in any unit) and in the judge bench's gmin (1e-10 S, which moved the flips of a bench of the test path's blocks by under 0.01 dB). The reference, reference loop and comparator benches ran at every crossing on commit 3c73643. Edge errors are the worst phase of each edge in dB from the edge, positive above it; the limit on judge_edge_error is 1.0 dB and the design aims at 0.8 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Wrong bits
+     - Lower edge (dB)
+     - Upper edge (dB)
+     - Comparator pair headroom (mV)
+     - Reference current after start-up (uA)
+     - Reference settling (%)
+     - Reference mirror / amplifier headroom (mV)
+     - Reference loop phase margin (deg)
+   * - ff, 85 C, 1.08 V, bcs
      - 0
-     - 0.217
+     - +0.237
+     - +0.251
+     - 183.0
+     - 4.79
+     - 0
+     - 335 / 114
+     - 68.1
+   * - ff, -40 C, 1.32 V, bcs
+     - 0
+     - +0.029
+     - -0.187
+     - 307.7
+     - 4.90
+     - 0
+     - 453 / 289
+     - 61.5
+   * - sf, 27 C, 1.2 V
+     - 0
+     - -0.055
+     - -0.126
+     - 320.9
+     - 4.37
+     - 0
+     - 391 / 174
+     - 65.3
+   * - fs, 27 C, 1.2 V
+     - 0
+     - +0.034
+     - -0.157
+     - 202.7
+     - 4.39
+     - 0
+     - 396 / 195
+     - 64.7
+   * - ss, 27 C, 1.08 V, bcs
+     - 0
+     - +0.155
+     - +0.054
+     - 262.1
+     - 4.82
+     - 0
+     - 208 / 117
+     - 66.8
+   * - sf, -40 C, 1.32 V
+     - 0
+     - -0.158
+     - -0.320
+     - 389.3
+     - 4.41
+     - 0
+     - 454 / 265
+     - 61.5
+   * - fs, -40 C, 1.32 V
+     - 0
+     - -0.132
+     - -0.324
+     - 270.8
+     - 4.42
+     - 0
+     - 454 / 286
+     - 60.6
+   * - ss, -40 C, 1.08 V, bcs
+     - 0
+     - +0.112
+     - -0.216
+     - 312.1
+     - 4.86
+     - 0
+     - 192 / 64
+     - 63.5
+   * - ss, 85 C, 1.08 V, bcs
+     - 0
+     - +0.298
+     - +0.114
+     - 222.4
+     - 4.77
+     - 0
+     - 227 / 71
+     - 69.0
+   * - ff, 85 C, 1.32 V, wcs
+     - 0
+     - +0.054
+     - +0.111
+     - 224.1
+     - 3.98
+     - 0
+     - 577 / 144
+     - 66.1
+   * - ff, -40 C, 1.32 V, wcs
+     - 0
+     - -0.058
+     - -0.319
+     - 308.7
+     - 4.05
+     - 0
+     - 454 / 290
+     - 59.5
 
-Two blocks fall short at a crossing, and both are listed in signoff/pending.
-
-The judge columns are from the run on 51bd3e7, after the detector bias moved from 70 to 120 mV under vdd (review row 23) and the judge bench began with the sequencer's warm-up. On c030676 the judge failed at ff, 85 C, 1.08 V with bcs passives: a tone 1.5 dB inside the upper edge (190 mVpp) read as a fail at four of the eight tone phases, because the comparator's first stage was in triode and the reference detector's PMOS clamps leaked. It now gives no wrong bit there and its worst edge sits 0.676 dB from the window edge. At ss, 27 C, 1.08 V with bcs passives the worst edge sits 1.067 dB from the window edge (1.044 dB on c030676), just over the 1.0 dB budget, with no wrong bit. Both edges are low there by about 1 dB, most of it because the thresholds follow the rppd sheet resistance, whose fix (thresholds set from a voltage across a matched rppd) is not built.
-
-The string source is short of its saturation voltage plus 50 mV at three crossings: ff, -40 C, 1.32 V (-11.7 mV), sf, 27 C, 1.2 V (-31.7 mV) and sf, -40 C, 1.32 V (-59.7 mV). There the source delivers up to 4% less than its sink, and the replica V_ocm moves by up to 1.14 mV. The source needs vdd minus V_G0 of at least its saturation voltage plus 50 mV. V_G0 follows the NMOS threshold at the cascade's common mode and is highest where the NMOS is slow and the supply high (1.208 V at sf, -40 C, 1.32 V, where vdd minus V_G0 is 112 mV). Two designs were tried (design failures, "String current lost under the string" and "String source short of headroom at the crossings"). A 50u/10u source gave 0.125 V against its 0.109 V saturation voltage at ss_cold. Moving the threshold taps to a string of their own and running a 300u/5u source in deep weak inversion, where its saturation voltage is about 4 kT/q, gave 11 to 43 mV of margin at the four sign-off corners. A PMOS source in weak inversion still needs about 80 mV (4 kT/q) at -40 C plus the 50 mV margin, more than the 112 mV that sf, -40 C, 1.32 V leaves, so no PMOS source between vdd and the string meets the margin there. Meeting it would need the string referred to a node above V_G0, which changes the architecture.
+{JUDGE_TEXT}

@@ -185,3 +185,43 @@ Lower detector bias (outside CI, commit ae29428). At ff_hot the comparator's inp
 
 At tt the loose bits run now stops on a too small time step at an upper strobe (ngspice names the iref node), so the bench runs it again with the probes' settings when that happens. The thresholds still follow the rppd sheet resistance, which is most of the 1.077 dB at ss, 27 C, 1.08 V with bcs passives (1.067 dB on 51bd3e7 with the warm-up of the sequencer in the bench).
 
+
+Third build
+-----------
+
+The review of the second build found the judge 1.430 dB from an edge at ss, -40 C, 1.08 V with bcs passives and 1.347 dB at ff, 85 C, 1.32 V with wcs passives, with 3, 16, 16 and 5 wrong bits in four mismatch samples at the second (judge bench outside CI on b11d8ce, before any change of this build). The third build changed four things, each in its own cell, and the judge bench ran on the extracted core with the test path schematic after each.
+
+* Judge reference (test_reference). A Banba current-mode bandgap on npn13G2 forces VBE and VT*ln(8) across rppd units, and a cascoded sink feeds its current to the threshold string, so each threshold is a ratio of rppd units times a bandgap voltage. Its rows (start-up, settling at the first release of reset, off current, mirror and amplifier headroom, loop phase margin) hold at every corner and crossing.
+* Comparator (test_comparator). The first stage's loads are PMOS diodes beside sources from a vcm replica, and the second stage takes the gain; its input pair keeps at least 183 mV over vdsat at every corner and crossing.
+* Chopper (test_peak, the sequencer's chop). In the 16 clocks before each strobe the selected taps swap between the reference followers at every clock. A 1 mV source in series with XMD4's gate, which moved the lower flip at tt by 0.36 dB before, moves it from -0.028 to -0.037 dB and the upper flip from +0.060 to +0.090 dB (judge bench at tt outside CI on 3c00283, with and without tests/cases/reference_offset_1mv.patch).
+* Clamps and followers (test_peak). With thresholds that no longer followed the rppd sheet, the flips moved with the corner: +0.73 and +0.76 dB at ff_hot and about -0.7 dB at the lower edge at ss_cold (judge bench on 0e8caa4), because the floating reference gates kept the charge of the 2 um PMOS clamps (0.36 to 0.63 mV) and the 2 uA followers lost 2.5 to 6.9% of the tone against the coupling network (design failures, "Reference side kept the clamps' charge"). The PMOS clamps are 0.5 um wide and the followers run at 6 uA, and the threshold units were re-centred.
+
+With all four, the judge bench gives these worst-phase flips at the corners, nominal (outside CI; tt on 2aaef80, the others on 3c00283 before the upper unit moved by -0.23 dB, and ff_hot again on 3c73643 after it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower edge (dB)
+     - Upper edge (dB)
+     - judge_edge_error_db
+   * - tt
+     - -0.028
+     - -0.170
+     - 0.170
+   * - ss_cold (before the upper move)
+     - -0.115
+     - -0.090
+     - 0.115
+   * - ss_hot (before the upper move)
+     - +0.101
+     - +0.252
+     - 0.252
+   * - ff_hot
+     - +0.230
+     - +0.259
+     - 0.259
+
+Under mismatch at ff_hot the four fixed-seed samples give no wrong bit and edge errors of 0.492, 0.482, 0.581 and 0.415 dB (outside CI on 3c73643). The crossings and their mismatch samples are in the notes on the crossings of the ranges. CI holds the edge error at the four corners and in its four samples at tt and at ff_hot (rows judge_edge_error, judge_edge_error_mismatch and judge_edge_error_mismatch_hot).
+
+The decision noise, from benches/judge_noise.sp (outside CI on 3c00283), is 0.09 to 0.21 dB rms at the lower edge and 0.03 to 0.06 dB rms at the upper edge over the corners and two crossings. The continuous noise of the detectors and the comparator integrated over the band counts most, then the kT/C frozen on the reference gates and on the first storage node. It is an estimate, since the transient runs are noiseless.
