@@ -353,4 +353,30 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 454 / 290
      - 59.5
 
-{JUDGE_TEXT}
+No crossing gives a wrong bit, and the worst edge sits 0.324 dB from its window edge, at fs, -40 C, 1.32 V, against the 1.0 dB limit and the 0.8 dB aim. The two crossings that the review of the second build ran went from 1.430 dB (ss, -40 C, 1.08 V, bcs) and 1.347 dB (ff, 85 C, 1.32 V, wcs) before this build (judge bench on b11d8ce) to 0.216 and 0.111 dB. The three worst crossings lie within 0.005 dB of each other (fs and sf at -40 C and 1.32 V, and ff at -40 C and 1.32 V with wcs passives), all on the upper edge and below it; the upper flips sit lowest at -40 C, as at ss_cold among the corners.
+
+Each comparator input pair keeps at least 183 mV over its saturation voltage (ff, 85 C, 1.08 V, bcs), the reference starts and settles at every crossing (within the printed resolution 12 us after ten rises, ss, -40 C, 1.08 V with bcs passives included, where the plan asked for 0.04% at the first release of reset), its amplifier keeps at least 64 mV of headroom (ss, -40 C, 1.08 V, bcs) and its loop at least 59.6 degrees of phase margin (ff, -40 C, 1.32 V, wcs).
+
+Under mismatch, four fixed-seed samples ran at the crossing of the review's mismatch run and at the worst crossings (``signoff sim scripts/crossings.toml judge --corner C --samples 4``, outside CI). None gives a wrong bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Nominal (dB)
+     - Samples 1 to 4 (dB)
+     - Commit
+   * - ff, 85 C, 1.32 V, wcs
+     - 0.108
+     - 0.256, 0.239, 0.340, 0.218
+     - 5229c00
+   * - ff, -40 C, 1.32 V, wcs
+     - 0.318
+     - 0.225, 0.238, 0.277, 0.201
+     - 712693b
+   * - fs, -40 C, 1.32 V
+     - 0.324
+     - 0.256, 0.279, 0.225, 0.150
+     - 712693b
+
+The circuits and benches of 5229c00 and 712693b are those of 2aaef80. At ff, 85 C, 1.32 V with wcs passives the same four samples gave 3, 16, 16 and 5 wrong bits before this build.
