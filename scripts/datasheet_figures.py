@@ -18,6 +18,7 @@ EXTRACTED = "extracted"
 CORE = "extracted core, schematic DAC string"
 WHOLE = "extracted core, schematic test path and logic cells"
 TEST_PATH = "extracted core, schematic test path"
+TEST_PATH_ALONE = "schematic test path"
 MODEL = "model, against the extracted core"
 MODEL_OWN = "model"
 LOGIC = "logic"
@@ -36,6 +37,9 @@ LOGS = {
     "model": "command.log",
     "sequencer": "command.log",
     "flow": "command.log",
+    "comparator": "run.log",
+    "reference": "run.log",
+    "reference_loop": "run.log",
 }
 
 # Figure, its words, the specification's or the project's limit, decimals and netlist
@@ -68,6 +72,19 @@ CORNER_FIGURES = [
     ("enable_drop", "bridge_error_mv", "bridge line after test_en drops, clock stopped (mV)", "at most 1", 4, WHOLE),
     ("enable_drop", "test_current_ua", "test path current after the drop (uA)", "at most 2", 4, WHOLE),
     ("enable_drop", "tap_settle_mv", "bridge line at the end of a step's reset (mV)", "at most 0.1", 4, WHOLE),
+    ("comparator", "pair_headroom_mv", "comparator input pair, vds over vdsat in reset (mV)", "at least 100", 1,
+     TEST_PATH_ALONE),
+    ("reference", "start_current_ua", "judge reference, string current after start-up (uA)", "at least 3", 3,
+     TEST_PATH_ALONE),
+    ("reference", "settle_error_pct", "judge reference, error 12 us after ten rises (%)", "at most 0.04", 4,
+     TEST_PATH_ALONE),
+    ("reference", "off_current_na", "judge reference, current with ten low (nA)", "at most 10", 3, TEST_PATH_ALONE),
+    ("reference", "mirror_headroom_mv", "judge reference, source vds over vdsat (mV)", "at least 50", 1,
+     TEST_PATH_ALONE),
+    ("reference", "amplifier_headroom_mv", "judge reference, amplifier vds over vdsat (mV)", "at least 50", 1,
+     TEST_PATH_ALONE),
+    ("reference_loop", "phase_margin_deg", "judge reference, loop phase margin (deg)", "at least 45", 1,
+     TEST_PATH_ALONE),
 ]
 
 TT_FIGURES = [
@@ -80,6 +97,8 @@ TT_FIGURES = [
 ]
 
 SAMPLES = 6
+JUDGE_SAMPLES = 4
+JUDGE_SAMPLE_CORNERS = ["tt", "ff_hot"]
 
 
 class DatasheetError(Exception):
@@ -163,6 +182,21 @@ def mismatch_table(run):
     return table(["Run", "Gains of steps 0 to 7 (dB)", "Outputs (mVpp)"], rows, widths=[10, 50, 40])
 
 
+def judge_mismatch_table(run):
+    """Bits and edge errors of the judge in each fixed-seed sample that CI runs."""
+    rows = []
+    for corner in JUDGE_SAMPLE_CORNERS:
+        for sample in range(1, JUDGE_SAMPLES + 1):
+            folder = f"{corner}_sample_{sample}"
+            rows.append([f"{corner}, sample {sample}",
+                         number(figure(run, "judge", folder, "wrong_decisions"), 0),
+                         number(figure(run, "judge", folder, "lower_edge_error_db"), 3),
+                         number(figure(run, "judge", folder, "upper_edge_error_db"), 3),
+                         number(figure(run, "judge", folder, "judge_edge_error_db"), 3)])
+    return table(["Run", "Wrong bits", "Lower edge (dB)", "Upper edge (dB)", "Worst edge error (dB)"], rows,
+                 widths=[20, 16, 20, 20, 24])
+
+
 def core_area(report_path):
     try:
         with open(report_path) as handle:
@@ -191,6 +225,8 @@ def write(run, core_report, commit, out, source=None):
     lines += [title, "~" * len(title), ""] + steps_table(run)
     title = "Test steps under mismatch at tt"
     lines += [title, "~" * len(title), ""] + mismatch_table(run)
+    title = "Judge under mismatch"
+    lines += [title, "~" * len(title), ""] + judge_mismatch_table(run)
     text = "\n".join(lines)
     with open(out, "w") as handle:
         handle.write(text)

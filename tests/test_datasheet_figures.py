@@ -36,6 +36,11 @@ def fake_run(tmp_path, scale=1.0):
         gains = {f"gain_step{step}_db": 40 - 2.5 * step + (0.5 if sample % 2 else -0.5) for step in range(8)}
         levels = {f"level_step{step}_mvpp": 150 for step in range(8)}
         write_log(run, "whole", f"tt_sample_{sample}", {**gains, **levels})
+    for corner in sheet.JUDGE_SAMPLE_CORNERS:
+        for sample in range(1, sheet.JUDGE_SAMPLES + 1):
+            write_log(run, "judge", f"{corner}_sample_{sample}",
+                      {"wrong_decisions": 0, "lower_edge_error_db": -0.125 * sample,
+                       "upper_edge_error_db": 0.25 * sample, "judge_edge_error_db": 0.25 * sample})
     report = tmp_path / "core.json"
     report.write_text(json.dumps({"verdict": "PASS", "figures": {"vga_core.area_um2": 183348.8}}))
     return run, report
@@ -81,6 +86,21 @@ def test_tables_carry_each_corners_value(tmp_path):
     assert "40.00, 37.50, 35.00, 32.50, 30.00, 27.50, 25.00, 22.50" in text
     # samples alternate 0.5 dB either side, so each step's sigma is 0.55
     assert "0.55, 0.55, 0.55, 0.55, 0.55, 0.55, 0.55, 0.55" in text
+
+
+def test_judge_samples_keep_their_sign_and_order(tmp_path):
+    run, report = fake_run(tmp_path)
+    text = sheet.write(str(run), str(report), "abc1234", str(tmp_path / "out.rst"))
+    block = text.split("   * - ff_hot, sample 3\n")[1].split("   * - ")[0].splitlines()
+    assert [line.strip() for line in block][:4] == ["- 0", "- -0.375", "- 0.750", "- 0.750"]
+    assert text.index("tt, sample 4") < text.index("ff_hot, sample 1")
+
+
+def test_a_missing_judge_sample_fails(tmp_path):
+    run, report = fake_run(tmp_path)
+    os.remove(run / "judge" / "ff_hot_sample_2" / "command.log")
+    with pytest.raises(DatasheetError):
+        sheet.write(str(run), str(report), "abc1234", str(tmp_path / "out.rst"))
 
 
 def test_a_missing_figure_fails(tmp_path):
