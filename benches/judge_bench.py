@@ -349,26 +349,50 @@ def open_key(edge, estimated, flips):
     return key, errors[key]
 
 
-def probe_cases(centres, round_number):
+def level_offsets(steps):
+    """Mean difference in dB of each edge's measured level from its target, over the steps without an offset.
+
+    The tone's current comes from the output impedance of an AC analysis with
+    the test path off, so the levels that a run measures sit off their targets
+    by a corner's own amount: 0.21 dB low at ss_cold at both edges, with a
+    spread of 0.04 dB, and 0.015 dB low at tt (CI on 817f815).
+    """
+    offsets = {}
+    for edge in judge_meas.EDGES:
+        try:
+            found = [judge_meas.db(step[f"{edge}_level"] / step["target"]) for step in steps if step["offset"] == 0]
+        except ValueError as error:
+            raise BenchError(f"{edge} level offset: {error}") from error
+        if not found:
+            raise BenchError(f"no measured {edge} level to take the level offset from")
+        offsets[edge] = float(np.mean(found))
+    return offsets
+
+
+def probe_cases(centres, round_number, offsets=None):
     """Two constant tones for each edge under search, PROBE_DB / 2 below, then above, its centre at its phase.
 
     centres maps each edge to (phase, centre in dB). The tone is held for the
     whole step, as in the test, so the upper decision always follows a lower
-    strobe on the same tone.
+    strobe on the same tone. offsets (dB, by edge, from level_offsets) moves
+    each target so that the measured level lands on the centre: without it
+    every probe at ss_cold fell 0.2 dB under its centre, and the search chased
+    the flip for four rounds without a bracket (CI on 817f815).
     """
     if not centres:
         raise ValueError("no edge to probe")
+    offsets = offsets or {}
     edges = judge_meas.edge_levels()
     cases = []
     for edge, (phase, centre) in centres.items():
         for side, sign in (("below", -1), ("above", 1)):
-            level = edges[edge] * 10 ** ((centre + sign * PROBE_DB / 2) / 20)
+            level = edges[edge] * 10 ** ((centre + sign * PROBE_DB / 2 - offsets.get(edge, 0.0)) / 20)
             cases.append(dict(name=f"probe{round_number}_{edge}_{side}", target=level, phase=phase, offset=0.0,
                               edge=edge, side=side))
     return cases
 
 
-def search(estimated, points, run):
+def search(estimated, points, run, offsets=None):
     """Decided flip levels in dB at the worst phase of each edge, by probe rounds.
 
     run(cases, number) simulates the probe steps of round number and returns
@@ -414,7 +438,7 @@ def search(estimated, points, run):
             else:
                 centre = judge_meas.next_centre(points[key], thresholds[edge], PROBE_DB, reach.get(key, 1))
             centres[edge] = (key[1], centre)
-        probes = run(probe_cases(centres, number), number)
+        probes = run(probe_cases(centres, number, offsets), number)
         rounds += 1
         for edge, (key, _) in open_keys.items():
             probed.add(key)
@@ -477,7 +501,7 @@ def main():
         estimate, _ = judge_meas.edge_errors({edge: [edges[edge] * 10 ** (estimated[(edge, phase)] / 20)
                                                      for phase in range(PHASES)] for edge in judge_meas.EDGES})
         print(f"judge_edge_estimate_db = {estimate:.3f}", flush=True)
-        flips, errors, rounds = search(estimated, observations(steps, edges), probe_run)
+        flips, errors, rounds = search(estimated, observations(steps, edges), probe_run, level_offsets(steps))
     except judge_meas.NoFlip as error:
         # No flip level, no error figure: the row on it fails as not measured
         print(f"judge_bench: no flip level, so judge_edge_error_db is not printed: {error}", file=sys.stderr)

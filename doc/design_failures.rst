@@ -99,6 +99,9 @@ Probe run stopping in the reference's HBTs
 Flip search on a saturating latch input
    At ss_cold the search for the upper flip never bracketed it in four rounds (judge bench on 0e8caa4): the latch input saturates near +50 mV just above the flip, so two probes 0.1 dB apart pointed 1.5 dB below the bracket and each later round moved only 0.15 dB. When both ends of the bracket agree with their decisions and the line through the nearest points leaves the bracket, the search now takes the line through the bracket's ends.
 
+Probes landing under their centres at ss_cold
+   In CI on 817f815 the judge bench at ss_cold found no flip level on either edge in four rounds, so judge_edge_error went unmeasured there. Every tone landed 0.21 dB under its target at ss_cold (0.015 dB at tt), because its current is scaled by the output impedance of an AC analysis taken with the test path off. The search reads the measured levels, but each new probe pair again fell 0.2 dB under the centre it aimed at, so the bracket closed by only a few hundredths of a dB a round. The bench now takes each edge's mean level offset from the bits run and moves every probe's target by it, and a test with a stand-in comparator whose levels fall 0.21 dB short reproduces the failure without the offsets and brackets every flip with them.
+
 Judge noise deck
    The decision-noise deck's first runs gave a zero noise (the noise source had no AC value, and the integrated noise was read from a plot name that another analysis had taken) and measured the detectors' slope at twice the edges' amplitude. It now fails on zero noise and takes its tones at each edge's differential peak.
 

@@ -34,11 +34,13 @@ class Comparator:
     biases every estimate, and ripple adds a small error that depends on level.
     """
 
-    def __init__(self, flips_db, threshold=0.0, ripple=0.0):
+    def __init__(self, flips_db, threshold=0.0, ripple=0.0, level_error_db=0.0):
         self.flips = flips_db
         self.threshold = threshold
         self.ripple = ripple
+        self.gain = 1.0004 * 10 ** (level_error_db / 20)
         self.runs = 0
+        self.levels = []
 
     def value(self, edge, phase, level):
         flip = EDGES[edge] * 10 ** (self.flips[(edge, phase)] / 20)
@@ -49,7 +51,7 @@ class Comparator:
         for case in cases:
             step = dict(case)
             for edge in judge_meas.EDGES:
-                level = case["target"] * 1.0004
+                level = case["target"] * self.gain
                 value = self.value(edge, case["phase"], level)
                 step[f"{edge}_level"] = level
                 step[f"{edge}_latch"] = value
@@ -60,6 +62,7 @@ class Comparator:
     def run(self, cases, number):
         assert number == self.runs
         self.runs += 1
+        self.levels += [(case["edge"], case["target"] * self.gain) for case in cases]
         return self.steps(cases)
 
 
@@ -122,6 +125,52 @@ def test_probe_cases_hold_each_edge_tone_for_the_whole_step():
         centre = {"lower": -0.4, "upper": 0.25}[edge]
         assert judge_meas.db(case["target"] / EDGES[edge]) == pytest.approx(centre + 0.05 * sign)
     assert len(judge_bench.probe_cases({"upper": (5, -1.0)}, 1)) == 2
+
+
+def test_level_offsets_take_each_edges_mean():
+    steps = []
+    for target, lower, upper in ((100.0, -0.1, 0.3), (200.0, -0.3, 0.1)):
+        steps.append(dict(target=target, offset=0.0, lower_level=target * 10 ** (lower / 20),
+                          upper_level=target * 10 ** (upper / 20)))
+    steps.append(dict(target=100.0, offset=0.017, lower_level=50.0, upper_level=50.0))
+    for order in (steps, steps[::-1]):
+        offsets = judge_bench.level_offsets(order)
+        assert offsets["lower"] == pytest.approx(-0.2)
+        assert offsets["upper"] == pytest.approx(0.2)
+
+
+def test_level_offsets_fail_without_a_level():
+    with pytest.raises(judge_bench.BenchError):
+        judge_bench.level_offsets([dict(target=100.0, offset=0.017, lower_level=90.0, upper_level=90.0)])
+    with pytest.raises(judge_bench.BenchError):
+        judge_bench.level_offsets([dict(target=100.0, offset=0.0, lower_level=float("nan"), upper_level=90.0)])
+
+
+def test_probe_cases_move_each_target_by_its_own_offset():
+    offsets = {"lower": -0.2, "upper": 0.1}
+    cases = judge_bench.probe_cases({"lower": (1, -0.4), "upper": (2, 0.25)}, 0, offsets)
+    for case, sign in zip(cases, (-1, 1, -1, 1)):
+        edge = case["edge"]
+        centre = {"lower": -0.4, "upper": 0.25}[edge]
+        assert judge_meas.db(case["target"] / EDGES[edge]) == pytest.approx(centre + 0.05 * sign - offsets[edge])
+
+
+def test_search_lands_probes_on_their_centres_under_a_level_error():
+    flips = flips_with(-0.1, 0.2)
+    comparator = Comparator(flips, level_error_db=-0.21)
+    steps = comparator.steps(judge_bench.bit_cases())
+    estimated = {key: judge_meas.db(level / EDGES[key[0]]) for key, level in judge_bench.estimates(steps).items()}
+    offsets = judge_bench.level_offsets(steps)
+    assert offsets["lower"] == pytest.approx(-0.21 + 20 * math.log10(1.0004))
+    found, errors, rounds = judge_bench.search(estimated, judge_bench.observations(steps, EDGES), comparator.run,
+                                               offsets)
+    assert rounds <= judge_bench.MAX_ROUNDS
+    for key, flip in found.items():
+        assert flip == pytest.approx(flips[key], abs=judge_bench.PROBE_DB / 2 + 0.01)
+    # every probe landed within 0.1 dB of a flip of its edge, not 0.2 dB under it
+    for edge, level in comparator.levels:
+        nearest = min(abs(judge_meas.db(level / EDGES[edge]) - flip) for key, flip in flips.items() if key[0] == edge)
+        assert nearest < 0.1
 
 
 @pytest.mark.parametrize("lower, upper, threshold", [(0.05, -0.1, 0.0), (-0.35, -1.3, 3e-4), (0.6, -0.9, -3e-4)])
