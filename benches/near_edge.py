@@ -29,6 +29,14 @@ MAX_SLOPE = 1.0
 CHECK_START_S = 2e-6
 CHECK_STOP_S = 6e-6
 
+# A whole run that stops on a too small time step runs once more with these
+# tolerances. CI on 817f815 stopped the whole run at ff_hot 9 ns into a lower
+# strobe, naming one of the judge reference's HBTs, as a judge probe had done
+# at a crossing (design failures, "Probe run stopping in the reference's
+# HBTs"). 10 pA and 10 uV lie far under the core's and test path's currents
+# and the levels that the run reads.
+RELAXED_OPTIONS = ".options abstol=1e-11 vntol=1e-5"
+
 STEPS_DECK = "benches/near_edge_steps.sp"
 WHOLE_DECK = "benches/whole.sp"
 TOP_CELL = "cells/helvane_vga.spice"
@@ -268,8 +276,26 @@ def whole_run(root, folder, tones):
     source = os.path.join(folder, "near_edge_whole_source.sp")
     with open(source, "w") as handle:
         handle.write("\n".join(deck) + "\n")
-    (table,) = run_deck(source, "near_edge_whole", folder, tables=("whole.dat",))
+    try:
+        (table,) = run_deck(source, "near_edge_whole", folder, tables=("whole.dat",))
+    except BenchError:
+        if not stopped_on_time_step(os.path.join(folder, "near_edge_whole.log")):
+            raise
+        print(f"near_edge: the whole run stopped on a too small time step, run again with '{RELAXED_OPTIONS}'",
+              file=sys.stderr)
+        with open(source, "w") as handle:
+            handle.write("\n".join(deck[:1] + [RELAXED_OPTIONS] + deck[1:]) + "\n")
+        (table,) = run_deck(source, "near_edge_whole", folder, tables=("whole.dat",))
     return table
+
+
+def stopped_on_time_step(log):
+    """True when the ngspice log at log shows a transient that stopped on a too small time step."""
+    try:
+        with open(log) as handle:
+            return "Timestep too small" in handle.read()
+    except OSError:
+        return False
 
 
 def figures(root, folder, supply):

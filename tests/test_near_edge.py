@@ -292,6 +292,48 @@ def test_whole_deck_takes_the_near_edge_tones(tmp_path, monkeypatch):
     assert ".param tone7 = 8.000000e-03" in tones
 
 
+def stopping_run_deck(seen, stops, message="doAnalyses: TRAN:  Timestep too small; time = 0.000191766\n"):
+    """run_deck that stops with message in its log for the first stops calls, and records each deck."""
+    def fake(source, name, run_folder, tables=()):
+        with open(source) as handle:
+            seen.append(handle.read().splitlines())
+        if len(seen) <= stops:
+            with open(os.path.join(run_folder, f"{name}.log"), "w") as handle:
+                handle.write(message + "Error: incomplete or empty netlist\n")
+            raise BenchError(f"{name}: Error: incomplete or empty netlist")
+        return [{"time": np.zeros(2)}]
+    return fake
+
+
+def test_a_whole_run_that_stops_on_its_time_step_runs_once_more_relaxed(tmp_path, monkeypatch):
+    root, folder = make_root(tmp_path)
+    seen = []
+    monkeypatch.setattr(near_edge, "run_deck", stopping_run_deck(seen, 1))
+    near_edge.whole_run(root, folder, [1e-3] * 8)
+    assert len(seen) == 2
+    assert near_edge.RELAXED_OPTIONS not in seen[0]
+    assert seen[1][1] == near_edge.RELAXED_OPTIONS
+    assert seen[1][:1] + seen[1][2:] == seen[0]
+
+
+def test_a_relaxed_whole_run_that_stops_fails(tmp_path, monkeypatch):
+    root, folder = make_root(tmp_path)
+    seen = []
+    monkeypatch.setattr(near_edge, "run_deck", stopping_run_deck(seen, 2))
+    with pytest.raises(BenchError):
+        near_edge.whole_run(root, folder, [1e-3] * 8)
+    assert len(seen) == 2
+
+
+def test_a_whole_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    root, folder = make_root(tmp_path)
+    seen = []
+    monkeypatch.setattr(near_edge, "run_deck", stopping_run_deck(seen, 1, message="Error: unknown subckt\n"))
+    with pytest.raises(BenchError):
+        near_edge.whole_run(root, folder, [1e-3] * 8)
+    assert len(seen) == 1
+
+
 @pytest.mark.parametrize("garble", [
     lambda text: text.replace(near_edge.TONE_INCLUDE + "\n", ""),
     lambda text: text.replace(near_edge.TOP_INCLUDE + "\n", ""),
