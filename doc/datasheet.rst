@@ -91,7 +91,7 @@ The split below is the design's, from the mirror ratios at iref = 10 uA, and sum
      - 36
    * - DAC string source and its reference branch (kept on in normal use)
      - 13.4
-   * - test path while active (detectors, comparator, threshold string)
+   * - test path while active (detectors, comparator, threshold string, judge reference)
      - off in normal use, measured while active in the table below
 
 Performance

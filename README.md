@@ -18,53 +18,29 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 8e53f9a (both configurations SIGNOFF PASS). CI on a clean clone of ece03ae, after the two models took one shared parameter-file reader and the mux cell got comments, passed again with every figure the same; later commits change only documents. Every analog bench simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit {COMMIT} ({VERDICTS}). Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
-| row | limit | worst | at | status |
-|---|---|---|---|---|
-| dB-linear range (dB) | at least 30 | 66.0 | ss_cold | met, extracted core |
-| dB-linear range under mismatch, 8 samples (dB) | at least 30 | 66.3 | tt, sample 3 | met, extracted core |
-| gain at the top of the range (dB) | at least 32 | 36.6 | ss_hot | met, extracted core |
-| -3 dB bandwidth at the top (MHz) | at least 15 | 19.5 | ss_hot | met, extracted core |
-| input-referred noise at 1 MHz at the top (nV/rtHz) | at most 12 | 10.58 | ff_hot | met, extracted core |
-| output -1 dB compression at 2 MHz (mVpp) | at least 250 | 482 | ff_hot | met, extracted core |
-| supply current, test mode idle (uA) | at most 400 at tt | 278.9 | tt | met, extracted core and schematic test path |
-| test steps that pass (whole circuit, d_cosim) | 8 at tt | 8 | tt | met, extracted core |
-| test steps judged | 8 | 8 | every corner | met, extracted core |
-| misjudged steps | 0 | 0 | every corner | met, extracted core |
-| misjudged steps under mismatch, 6 samples | 0 | 0 | tt, every sample | met, extracted core |
-| model against the transistors over the range (dB) | at most 0.5 | 0.274 | ff_hot | met, model against the extracted core |
-| the model's own gain at the top (dB) | at least 32 | 36.5 | ss_hot | met, model |
-| sequencer testbench failures around the model | 0 | 0 | | met, Icarus |
-| unknown outputs after reset | 0 | 0 | | met, Icarus |
-| routing violations of the sequencer | 0 | 0 | | met, stock flow |
-| setup slack, slow and fast with 5% derate (ns) | at least 0 | 18.63 | | met, routed netlist |
-| hold slack, slow and fast with 5% derate (ns) | at least 0 | 0.133 | | met, routed netlist |
-| judge: wrong bits at 1.5 dB from each edge | 0 | 0 | every corner | met, extracted core |
-| judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, extracted core |
-| judge under mismatch at ff_hot, 4 samples | 0 | 0 | ff_hot, every sample | met, extracted core |
-| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.448 | ss_hot | met, extracted core |
-| near-edge steps whose bit disagrees with their side | 0 | 0 | every corner | met, extracted core |
-| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0023 | ss_cold | met, extracted core |
-| test path current after test_en drops (uA) | at most 2 | 0.0081 | ss_hot | met, extracted core |
-| vctrl pin leakage in normal use, vctrl at 0 V (nA) | at most 1 | 0.63 | ff_hot | met, extracted core |
-| bridge line at the end of a step's reset (mV) | at most 0.1 | 0.002 | ff_hot | met, extracted core |
-| replica V_ocm minus the cells' mean (mV) | at most 0.3 at tt | 0.046 | tt | met, extracted core |
-| string source margin over vdsat + 50 mV (mV) | at least 0 | 11.2 | ff_hot | met, extracted core |
-| stretch: dB-linear range at tt (dB) | at least 40 | 66.2 | tt | met, extracted core |
-| stretch: noise at tt (nV/rtHz) | at most 8 | 8.07 | tt | missed, extracted core |
+{RESULTS_TABLE}
 
-The judge, near-edge, enable-drop, leakage, settling, replica, string and model-gain rows are the project's own. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, its planted layout fault is caught by LVS, and it gives at least 37.7 dB at the top on Magic's netlist with every finger a device of its own. The drawn core is 428 by 428 um (183,349 um2).
+The judge, near-edge, enable-drop, leakage, settling, replica, string, model-gain, comparator and reference rows are the project's own. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, and its planted layout fault is caught by LVS. The drawn core is 428 by 428 um (183,349 um2).
 
-The judge's mismatch samples at ss_hot run outside CI, because they would take CI past its CPU budget. On ae29428 they gave no wrong bit (worst edge 0.72 dB, doc/judge_notes.rst). `signoff/pending` lists what is still open, and CI prints it: the judge at one crossing (1.067 dB at ss, 27 C, 1.08 V with bcs passives, no wrong bit, judge bench outside CI on 51bd3e7), the lowest step's input range at ss_cold, the string source at three crossings, a first-cut target of the plan, and the independent review of this build's changes.
+Outside CI, the judge ran at the eleven crossings of the ranges and under four fixed-seed mismatch samples at three of them (doc/crossings.rst): no wrong bit anywhere, worst edge 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in any sample. At ss, -40 C, 1.08 V with bcs passives and at ff, 85 C, 1.32 V with wcs passives, where the judge of the second build sat 1.430 and 1.347 dB from an edge with up to 16 wrong bits in a sample, it now gives 0.216 and 0.111 dB with none. A 1 mV offset on one reference detector device moves the lower flip at tt by 0.009 dB (0.36 dB before the chop). The decision noise is an estimate, 0.09 to 0.21 dB rms at the lower edge (datasheet). The judge's mismatch samples at ss_hot run outside CI for CPU time.
 
-CI on 8 cores took 1808 s (30 minutes) of wall time and 183.2 CPU-minutes on ece03ae, and 1739 s and 175.3 CPU-minutes on 8e53f9a (1695 s and 165.7 CPU-minutes on 5f113b7, before the judge's mismatch samples at ff_hot joined), of which the ten whole-circuit runs, the four near-edge runs and the twelve judge runs are most.
+`signoff/pending` lists what is still open, and CI prints it: the companion range and the chain floorplan, which are planned and not built; the lowest step's input range at ss_cold; the string source at four crossings (worst -59.7 mV at sf, -40 C, 1.32 V); the decision noise against the plan's 0.1 dB rms budget; and CI's CPU time.
+
+## CI time
+
+CI on 8 cores took {WALL} s ({WALL_MIN} minutes) of wall time and {CPU} CPU-minutes on {COMMIT}, against 150 CPU-minutes for a small machine, so on two cores it would take at least {TWO_CORE} minutes and pass the 120-minute limit. The table below is CI's own split by bench on that run, against which every addition is held; the judge's twelve runs (four corners, four samples at tt and four at ff_hot) and the ten whole-circuit runs are most of it. {CPU_HISTORY}
+
+{CPU_TABLE}
+
+The judge reference's 72 HBTs and the chop's 16 swaps before each strobe lengthen every judge and whole-circuit run. Four tone phases in place of eight halved the judge's bits run (each phase and the one 180 degrees on gave the same flips within 0.03 dB). A smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the HBTs, so both were dropped (doc/design_failures.rst). The lever left is a shorter test step in the sequencer (the strobes 16 us after each release), which would shorten every judge and whole-circuit run together; it is listed in signoff/pending as ci_cpu_time.
 
 The cascade's biases are all mirrored from iref. The test path's judge reference is self-biased and has a feedback amplifier, so it brings its own rows: start-up (the string current after a supply ramp from 0 V and after ten rises on a live supply, at least 3 uA, and settled within 0.04% 12 us after ten rises), its current with ten low, its mirror and amplifier headroom, and the phase margin of its loop (at least 45 degrees, from a double-injection AC analysis), all at every corner. The design has no memory.
 
 ## Commands
 
-The main job draws and extracts the core, runs the whole circuit at typical on it with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes about 6 minutes on one core, says so when it starts, and fails only when the run gives no figures:
+The main job draws and extracts the core, runs the whole circuit at typical on it with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes about 9 minutes on one core ({WHOLE_TT} CPU-minutes for the whole run at tt in CI, with the judge reference and the chop in the test path), says so when it starts, and fails only when the run gives no figures:
 
     make whole
 
@@ -82,7 +58,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Release
 
-`signoff run signoff/vga.toml --release` ran once, on a clean clone of 8e53f9a after its CI run, and ended SIGNOFF PASS: 29 of 29 rows, 5 of 5 planted faults and the lock (1333 s for the rows). Every row of the specification and of the project is met on the corners that CI runs, so signoff sees nothing open. What stops a release is exactly the items in `signoff/pending`, which are the project's own (keys with no colon) and which signoff does not judge: the judge at one crossing, the lowest step's input range at ss_cold, the string source at three crossings, the mirror rule of the plan, and the independent review of this build's changes. The project cuts no release while they stand. An earlier release run on 5f113b7 failed one planted fault because two fault builds drew the core at once and raced on the kit's temporary file (doc/design_failures.rst, "Layout builds racing on the kit's temporary file"); `make layout` now gives each build its own temporary folder.
+`signoff run signoff/vga.toml --release` ran once, on a clean clone of 8e53f9a in the second build, and ended SIGNOFF PASS; it was not run again on this build. What stops a release is the items in `signoff/pending`, which are the project's own (keys with no colon) and which signoff does not judge: the companion range and the chain floorplan, the lowest step's input range at ss_cold, the string source at four crossings, the decision noise against the plan's budget, and CI's CPU time. The project cuts no release while they stand.
 
 ## Layout of the repository
 
