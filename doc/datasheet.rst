@@ -124,7 +124,7 @@ Gain against differential output level at 2 MHz at the top of the range (compres
 
 .. image:: test_levels.png
 
-Output level of each test step against the window at each corner (whole circuit with the sequencer in d_cosim). Away from tt the steps move out of the window, as they must, and every step is still judged.
+Output level of each test step against the window at each corner (whole circuit with the sequencer in d_cosim). At tt the steps carry the tester's tones, which give 160 mVpp there. At the other corners the whole runs carry near-edge tones instead, placed 1.5 dB either side of a window edge from that corner's own step gains, so four steps lie outside the window by design (the table's four passed steps) and each bit must match the side that its level lies on.
 
 .. image:: judge_thresholds.png
 

@@ -103,7 +103,7 @@ Probes landing under their centres at ss_cold
    In CI on 817f815 the judge bench at ss_cold found no flip level on either edge in four rounds, so judge_edge_error went unmeasured there. Every tone landed 0.21 dB under its target at ss_cold (0.015 dB at tt), because its current is scaled by the output impedance of an AC analysis taken with the test path off. The search reads the measured levels, but each new probe pair again fell 0.2 dB under the centre it aimed at, so the bracket closed by only a few hundredths of a dB a round. The bench now takes each edge's mean level offset from the bits run and moves every probe's target by it, and a test with a stand-in comparator whose levels fall 0.21 dB short reproduces the failure without the offsets and brackets every flip with them.
 
 Whole run stopping in the reference's HBTs
-   In CI on 817f815 the whole-circuit run at ff_hot stopped on a too small time step 9 ns into the lower strobe of step 4, naming the judge reference's start-up sense HBT, as a judge probe had stopped at a crossing. The HBTs' self-heating was already off. The whole run now goes once more with abstol 1e-11 and vntol 1e-5 when it stops that way, as the judge bench's runs do, and fails if it stops again.
+   In CI on 817f815 the whole-circuit run at ff_hot stopped on a too small time step 9 ns into the lower strobe of step 4, naming the judge reference's start-up sense HBT, as a judge probe had stopped at a crossing. The HBTs' self-heating was already off. The whole run now goes once more with abstol 1e-11 and vntol 1e-5 when it stops that way, as the judge bench's runs do, and fails if it stops again. In CI on 6f19ee9 the ff_hot run stopped the same way, went once more, and judged all its near-edge steps right; ss_cold, whose judge search had failed in the same CI on 817f815, found its flips (0.282 dB).
 
 Judge noise deck
    The decision-noise deck's first runs gave a zero noise (the noise source had no AC value, and the integrated noise was read from a plot name that another analysis had taken) and measured the detectors' slope at twice the edges' amplitude. It now fails on zero noise and takes its tones at each edge's differential peak.

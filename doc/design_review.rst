@@ -180,7 +180,7 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 31
      - The thresholds still scaled with the rppd sheet. At ss, -40 C, 1.08 V with bcs passives the judge bench gave judge_edge_error 1.430 dB with no wrong bit, and at ff, 85 C, 1.32 V with wcs passives 1.347 dB, and 3, 16, 16 and 5 wrong bits in four mismatch samples there (judge bench outside CI on b11d8ce, before any change; both crossings are now in scripts/crossings.toml with ss at 85 C and ff at -40 C beside them).
      - high
-     - A Banba current-mode bandgap on npn13G2 (cells/test_reference.spice) forces VBE and VT*ln(8) across rppd units and feeds the threshold string through a cascoded sink, so each threshold is a ratio of rppd units times a bandgap voltage; the lower pair moved by 0.3% over tt, ss_cold and ff_hot in a bench of the test path's blocks (outside CI on 0e8caa4). The reference has a start-up circuit, prints its mirror and amplifier headroom, and is on only in test mode. With it the judge gives {R31}.
+     - A Banba current-mode bandgap on npn13G2 (cells/test_reference.spice) forces VBE and VT*ln(8) across rppd units and feeds the threshold string through a cascoded sink, so each threshold is a ratio of rppd units times a bandgap voltage; the lower pair moved by 0.3% over tt, ss_cold and ff_hot in a bench of the test path's blocks (outside CI on 0e8caa4). The reference has a start-up circuit, prints its mirror and amplifier headroom, and is on only in test mode. With it the judge gives judge_edge_error 0.139 dB at tt and at most 0.306 dB over the four corners (ff_hot), at most 0.262 dB in the four samples at tt and 0.584 dB in the four at ff_hot, with no wrong bit anywhere (CI on a clean clone of 6f19ee9); at the crossings 0.216 dB at ss, -40 C, 1.08 V, bcs and 0.111 dB at ff, 85 C, 1.32 V, wcs, the worst 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in the four samples at each of three crossings, with no wrong bit (judge bench outside CI, notes on the crossings of the ranges, section "Judge").
      - ``judge_edge_error`` at every corner; the judge bench at every crossing and under mismatch at the worst (doc/crossings.rst); ``reference_start``, ``reference_settling``, ``reference_off_current``, ``reference_mirror_headroom``, ``reference_amplifier_headroom`` and ``reference_phase_margin`` at every corner.
    * - 32
      - The comparator's first stage lost its gain at ff, 85 C, 1.32 V with wcs passives, because its outputs sat an I times rppd drop under vdd while its inputs followed det_bias.
@@ -205,7 +205,7 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 36
      - CI neared its time limit on a small machine: 175 to 183 CPU-minutes in the project's own runs, 90 to 106 minutes on two cores.
      - medium
-     - {R36}
+     - Not met. CI on a clean clone of 6f19ee9 took 406.7 CPU-minutes and 4273 s on 8 cores, of which the judge's twelve runs took 170.7 and the eleven whole-circuit runs 145.0 (the README's table by bench); the same unchanged benches ran about 1.6 times slower there than in CI on 817f815 (277.0 CPU-minutes). Three attempts are recorded: four tone phases in place of eight halved the judge's bits run and stand; a smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the reference's HBTs, so both were dropped (design failures). The specification fixes 4 us of reset and 16 us of acquisition before each strobe, and the upper strobe needs its own acquisition, so a shorter test step gains under a tenth. Listed in signoff/pending as ci_cpu_time with the figure.
      - CI's printed CPU time and the table of CPU time by bench in the README.
    * - 37
      - A shunt divider at g1 would load the input at step 0 and float its plate (plan review).
@@ -230,7 +230,7 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 41
      - CI could not fall to 150 CPU-minutes by cutting whole runs, which carry locked rows (plan review).
      - medium
-     - {R41}
+     - The whole-circuit rows that the lock names stay on the whole circuit at every corner. Since ad0a7e2 the near-edge tones ride in the whole runs at ss_cold, ss_hot and ff_hot (``near_edge_decisions_corners``), so the near-edge bench runs at tt only, and each new row of this build comes from the shortest bench that shows it: the reference's rows from a bench of the reference with the threshold string, its phase margin from an AC analysis of its loop, the comparator's headroom from the comparator alone, and the judge's mismatch rows from the same judge runs as its bits. The finding stands for the judge and whole-circuit runs themselves: see row 36 and the README's table by bench.
      - The table of CPU time by bench in the README.
 
 Rows 31 to 36 are the findings of the review of the second build, and rows 37 to 41 those of the review of the plan for the third build (the project's design review, sections "Review of the second build" and "Review of the plan for the third build"). Each of them names the run that showed it there, and the fix and the covering run here. With these rows entered, the plan for this build has had its independent review; a later change of architecture brings its own.

@@ -9,10 +9,13 @@ import time
 INTERVAL_S = 1.0
 TICKS = os.sysconf("SC_CLK_TCK") if hasattr(os, "sysconf") else 100
 
-# A bench runs in .../spec/BENCH/CORNER/, and a planted fault in a copy of the
-# project under /var/tmp/signoff-*/, whatever bench it reruns.
+# A bench runs in .../spec/BENCH/CORNER/. A planted fault builds in a copy of
+# the project under /var/tmp/signoff-*/ and reruns its bench in
+# .../faults/FAULT/run/spec/BENCH/CORNER/, and both count as planted faults,
+# whatever bench the fault reruns (CI on 6f19ee9 counted the reruns in whole,
+# law and model).
 SPEC = re.compile(r"/spec/([A-Za-z0-9_]+)/")
-FAULT_COPY = re.compile(r"^/var/tmp/signoff-[^/]+/|\s/var/tmp/signoff-[^/]+/")
+FAULT_COPY = re.compile(r"^/var/tmp/signoff-[^/]+/|\s/var/tmp/signoff-[^/]+/|/faults/[A-Za-z0-9_.-]+/run/spec/")
 LAYOUT_TOOLS = ("klayout", "magic", "netgen")
 FLOW_TOOLS = ("openroad", "yosys", "sta")
 

@@ -289,7 +289,8 @@ def draw_test_levels(run, corners, path):
     axis.legend(fontsize=8)
     return finish(figure, "Output level of each test step against the window",
                   "Whole circuit: extracted core, schematic test path and logic cells, sequencer RTL in d_cosim. "
-                  "Filled markers: the step's bit is 1 (in the window).", path, run)
+                  "tt: the tester's tones. Elsewhere: tones 1.5 dB either side of each window edge from the corner's "
+                  "own step gains. Filled markers: the step's bit is 1 (in the window).", path, run)
 
 
 def draw_judge(run, corners, path):

@@ -26,6 +26,15 @@ def test_label_fault_copy_before_bench():
     assert cpu_by_bench.label(command, "/var/tmp/signoff-ab12/main") == "planted faults"
 
 
+def test_label_fault_rerun_before_bench():
+    folder = "/w/build/signoff/vga/faults/c1_load_slip/run/spec/law/ss_hot"
+    assert cpu_by_bench.label("ngspice -b run.sp", folder) == "planted faults"
+    command = "ngspice -b /w/build/signoff/vga/faults/threshold_pairs_swapped/run/spec/whole/tt/whole.sp"
+    assert cpu_by_bench.label(command, "/w") == "planted faults"
+    # the bench's own run beside it keeps its name
+    assert cpu_by_bench.label("ngspice -b run.sp", "/w/build/signoff/vga/spec/law/ss_hot") == "law"
+
+
 def test_label_flow_and_layout_tools():
     assert cpu_by_bench.label("/usr/bin/openroad -exit x.tcl", "/w/build/flow") == "flow"
     assert cpu_by_bench.label("magic -dnull -noconsole", "/w/build/extracted") == "layout, DRC, LVS and extraction"

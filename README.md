@@ -18,9 +18,50 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit {COMMIT} ({VERDICTS}). Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 6f19ee9 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). Later commits change only documents, the caption of one plot, and how the CPU split labels the planted faults' reruns. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
-{RESULTS_TABLE}
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| dB-linear range (dB) | at least 30 | 66.0 | ss_cold | met, extracted core |
+| dB-linear range under mismatch, 8 samples (dB) | at least 30 | 66.3 | tt, sample 3 | met, extracted core |
+| gain at the top of the range (dB) | at least 32 | 36.6 | ss_hot | met, extracted core |
+| -3 dB bandwidth at the top (MHz) | at least 15 | 19.5 | ss_hot | met, extracted core |
+| input-referred noise at 1 MHz at the top (nV/rtHz) | at most 12 | 10.58 | ff_hot | met, extracted core |
+| output -1 dB compression at 2 MHz (mVpp) | at least 250 | 482 | ff_hot | met, extracted core |
+| supply current, test mode idle (uA) | at most 400 at tt | 278.9 | tt | met, extracted core and schematic test path |
+| test steps that pass (whole circuit, d_cosim) | 8 at tt | 8 | tt | met, extracted core |
+| test steps judged | 8 | 8 | every corner | met, extracted core |
+| misjudged steps | 0 | 0 | every corner | met, extracted core |
+| misjudged steps under mismatch, 6 samples | 0 | 0 | tt, every sample | met, extracted core |
+| model against the transistors over the range (dB) | at most 0.5 | 0.274 | ff_hot | met, model against the extracted core |
+| the model's own gain at the top (dB) | at least 32 | 36.5 | ss_hot | met, model |
+| sequencer testbench failures around the model | 0 | 0 |  | met, Icarus |
+| unknown outputs after reset | 0 | 0 |  | met, Icarus |
+| routing violations of the sequencer | 0 | 0 |  | met, stock flow |
+| setup slack, slow and fast with 5% derate (ns) | at least 0 | 18.65 |  | met, routed netlist |
+| hold slack, slow and fast with 5% derate (ns) | at least 0 | 0.135 |  | met, routed netlist |
+| judge: wrong bits at 1.5 dB from each edge, four tone phases | 0 | 0 | every corner | met, extracted core |
+| judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, extracted core |
+| judge under mismatch at ff_hot, 4 samples | 0 | 0 | ff_hot, every sample | met, extracted core |
+| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.306 | ff_hot | met, extracted core |
+| judge edge error under mismatch, 4 samples (dB) | at most 1.0 | 0.262 | tt, sample 3 | met, extracted core |
+| judge edge error under mismatch at ff_hot, 4 samples (dB) | at most 1.0 | 0.584 | ff_hot, sample 3 | met, extracted core |
+| comparator input pair, vds over vdsat in reset (mV) | at least 100 | 222.7 | ff_hot | met, schematic test path |
+| near-edge steps whose bit disagrees with their side | 0 | 0 | every corner | met, extracted core |
+| bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0023 | ss_cold | met, extracted core |
+| test path current after test_en drops (uA) | at most 2 | 0.0075 | tt | met, extracted core |
+| vctrl pin leakage in normal use, vctrl at 0 V (nA) | at most 1 | 0.63 | ff_hot | met, extracted core |
+| bridge line at the end of a step's reset (mV) | at most 0.1 | 0.001 | ff_hot | met, extracted core |
+| replica V_ocm minus the cells' mean (mV) | at most 0.3 at tt | 0.046 | tt | met, extracted core |
+| string source margin over vdsat + 50 mV (mV) | at least 0 | 11.2 | ff_hot | met, extracted core |
+| judge reference: string current after start-up (uA) | at least 3 | 3.95 | ss_hot | met, schematic test path |
+| judge reference: error 12 us after ten rises (%) | at most 0.04 | 0.000 | every corner | met, schematic test path |
+| judge reference: current with ten low (nA) | at most 10 | 6.8 | ff_hot | met, schematic test path |
+| judge reference: source vds over vdsat (mV) | at least 50 | 209.8 | ss_cold | met, schematic test path |
+| judge reference: amplifier vds over vdsat (mV) | at least 50 | 68.2 | ss_cold | met, schematic test path |
+| judge reference: loop phase margin (deg) | at least 45 | 61.6 | ss_cold | met, schematic test path |
+| stretch: dB-linear range at tt (dB) | at least 40 | 66.2 | tt | met, extracted core |
+| stretch: noise at tt (nV/rtHz) | at most 8 | 8.07 | tt | missed, extracted core |
 
 The judge, near-edge, enable-drop, leakage, settling, replica, string, model-gain, comparator and reference rows are the project's own. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, and its planted layout fault is caught by LVS. The drawn core is 428 by 428 um (183,349 um2).
 
@@ -30,17 +71,38 @@ Outside CI, the judge ran at the eleven crossings of the ranges and under four f
 
 ## CI time
 
-CI on 8 cores took {WALL} s ({WALL_MIN} minutes) of wall time and {CPU} CPU-minutes on {COMMIT}, against 150 CPU-minutes for a small machine, so on two cores it would take at least {TWO_CORE} minutes and pass the 120-minute limit. The table below is CI's own split by bench on that run, against which every addition is held; the judge's twelve runs (four corners, four samples at tt and four at ff_hot) and the ten whole-circuit runs are most of it. {CPU_HISTORY}
+CI on 8 cores took 4273 s (71 minutes) of wall time and 406.7 CPU-minutes on a clean clone of 6f19ee9, against 150 CPU-minutes for a small machine, so on two cores it would take at least 203 minutes and pass the 120-minute limit. The table below is CI's own split by bench on that run, against which every addition is held. The judge's twelve runs (four corners, four samples at tt and four at ff_hot) and the eleven whole-circuit runs (four corners and six samples at tt, with ff_hot run a second time after a too small time step) are most of it. CI printed the planted faults' reruns of whole, law and model inside those benches' rows; here they are counted as planted faults, taken from the processes that started after the rows ended (the script now labels them so, scripts/cpu_by_bench.py).
 
-{CPU_TABLE}
+| bench | CPU-minutes |
+|---|---|
+| judge | 170.7 |
+| whole | 145.0 |
+| planted faults (builds and reruns of whole, model and law) | 21.5 |
+| law | 15.5 |
+| near_edge (tt) | 12.9 |
+| enable_drop | 12.6 |
+| compression | 9.0 |
+| noise | 5.6 |
+| model | 5.3 |
+| other (build, extraction, tests) | 4.9 |
+| reference | 0.3 |
+| supply | 0.2 |
+| string | 0.2 |
+| comparator | 0.1 |
+| reference_loop | 0.1 |
+| flow | 0.0 |
+| not sampled (short processes, shells) | 2.9 |
+| total | 406.7 |
 
-The judge reference's 72 HBTs and the chop's 16 swaps before each strobe lengthen every judge and whole-circuit run. Four tone phases in place of eight halved the judge's bits run (each phase and the one 180 degrees on gave the same flips within 0.03 dB). A smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the HBTs, so both were dropped (doc/design_failures.rst). The lever left is a shorter test step in the sequencer (the strobes 16 us after each release), which would shorten every judge and whole-circuit run together; it is listed in signoff/pending as ci_cpu_time.
+The same benches ran slower per run on this machine than in earlier runs: CI on a clean clone of 817f815 took 277.0 CPU-minutes, with 11.2 CPU-minutes for law and 8.3 for enable_drop, which did not change since, against 18.9 and 12.6 here (law with its planted fault's reruns in both); CI on ece03ae, before the judge reference and the chop, took 183.2. Either way CI stays over 150 CPU-minutes.
+
+The judge reference's 72 HBTs and the chop's 16 swaps before each strobe lengthen every judge and whole-circuit run. Four tone phases in place of eight halved the judge's bits run (each phase and the one 180 degrees on gave the same flips within 0.03 dB). A smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the HBTs, so both were dropped (doc/design_failures.rst). A shorter test step would shorten every judge and whole-circuit run together, but the specification fixes 4 us of reset and 16 us of acquisition before the lower strobe, and the upper strobe needs 16 us of its own after the threshold changes, so the 40 us step can lose under a tenth. What is left is the count of runs that the rows ask for, at 12 to 15 CPU-minutes each on this machine; CI's CPU time is listed in signoff/pending as ci_cpu_time with this run's figure.
 
 The cascade's biases are all mirrored from iref. The test path's judge reference is self-biased and has a feedback amplifier, so it brings its own rows: start-up (the string current after a supply ramp from 0 V and after ten rises on a live supply, at least 3 uA, and settled within 0.04% 12 us after ten rises), its current with ten low, its mirror and amplifier headroom, and the phase margin of its loop (at least 45 degrees, from a double-injection AC analysis), all at every corner. The design has no memory.
 
 ## Commands
 
-The main job draws and extracts the core, runs the whole circuit at typical on it with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes about 9 minutes on one core ({WHOLE_TT} CPU-minutes for the whole run at tt in CI, with the judge reference and the chop in the test path), says so when it starts, and fails only when the run gives no figures:
+The main job draws and extracts the core, runs the whole circuit at typical on it with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes 9 to 15 minutes on one core with the judge reference and the chop in the test path (864 s for the whole run at tt in CI on 6f19ee9, beside seven other runs), says so when it starts, and fails only when the run gives no figures:
 
     make whole
 
