@@ -54,12 +54,10 @@ LEVEL_TOLERANCE_DB = 0.3
 TIE_DB = 0.1
 
 # A run at the default settings that stops on a too small time step is run
-# once more with these tolerances. The reference's HBTs stopped a probe at
-# ff, 85 C, 1.32 V with wcs passives 9 ns into a strobe (judge bench on
-# 0e8caa4), and the same run went through with them, or with a larger gmin or
-# the trapezoidal rule. 10 pA and 10 uV lie far under the test path's 70 nA
-# branches and the 0.75 mV a dB of the hold nodes at the lower edge.
-RELAXED_OPTIONS = "option abstol=1e-11 vntol=1e-5"
+# once more with the relaxed tolerances (vga_meas.RELAXED_TOLERANCES). The
+# probe at ff, 85 C, 1.32 V with wcs passives that first stopped also went
+# through with a larger gmin or the trapezoidal rule.
+RELAXED_OPTIONS = f"option {vga_meas.RELAXED_TOLERANCES}"
 
 # Latch input ahead of each strobe, after both stored offsets
 X3P = "v(xdut.xcomparator.x3p)"
@@ -241,11 +239,11 @@ def simulate(deck, folder, cases, vdd, bits, tag, loose=None, relaxed=False):
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0 or "judge_done" not in text or not os.path.exists(data):
-        if "Timestep too small" in text and loose:
+        if vga_meas.stopped_on_time_step(text) and loose:
             print(f"judge_bench: run {tag} stopped on a too small time step, run again with trtol at "
                   "its default", file=sys.stderr)
             return simulate(deck, folder, cases, vdd, bits, f"{tag}_tight", loose=False)
-        if "Timestep too small" in text and not relaxed:
+        if vga_meas.stopped_on_time_step(text) and not relaxed:
             print(f"judge_bench: run {tag} stopped on a too small time step, run again with "
                   f"'{RELAXED_OPTIONS}'", file=sys.stderr)
             return simulate(deck, folder, cases, vdd, bits, f"{tag}_relaxed", loose=False, relaxed=True)

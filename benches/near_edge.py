@@ -29,13 +29,12 @@ MAX_SLOPE = 1.0
 CHECK_START_S = 2e-6
 CHECK_STOP_S = 6e-6
 
-# A whole run that stops on a too small time step runs once more with these
-# tolerances. CI on 817f815 stopped the whole run at ff_hot 9 ns into a lower
-# strobe, naming one of the judge reference's HBTs, as a judge probe had done
-# at a crossing (design failures, "Probe run stopping in the reference's
-# HBTs"). 10 pA and 10 uV lie far under the core's and test path's currents
-# and the levels that the run reads.
-RELAXED_OPTIONS = ".options abstol=1e-11 vntol=1e-5"
+# A whole run that stops on a too small time step runs once more with the
+# relaxed tolerances (vga_meas.RELAXED_TOLERANCES). CI on 817f815 stopped the
+# whole run at ff_hot 9 ns into a lower strobe, naming one of the judge
+# reference's HBTs, as a judge probe had done at a crossing (design failures,
+# "Probe run stopping in the reference's HBTs").
+RELAXED_OPTIONS = f".options {vga_meas.RELAXED_TOLERANCES}"
 
 STEPS_DECK = "benches/near_edge_steps.sp"
 WHOLE_DECK = "benches/whole.sp"
@@ -293,7 +292,7 @@ def stopped_on_time_step(log):
     """True when the ngspice log at log shows a transient that stopped on a too small time step."""
     try:
         with open(log) as handle:
-            return "Timestep too small" in handle.read()
+            return vga_meas.stopped_on_time_step(handle.read())
     except OSError:
         return False
 

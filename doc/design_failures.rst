@@ -186,3 +186,6 @@ Build
 Layout builds racing on the kit's temporary file
    ``signoff run signoff/vga.toml --release`` on 5f113b7 failed its c1_load_slip_model fault, because that fault's ``make extracted`` could not draw the core. The kit's PCell library writes a preprocessed module as via_stack_code_pre.py in the temporary folder and deletes it after loading, and the two C1 load slip faults drew the core at the same time, so one run deleted the file that the other was reading. CI on the same commit had passed all five faults. ``make layout`` now gives each run a temporary folder of its own (TMPDIR), and two builds at once in two copies both drew the core.
 
+
+Planted faults' reruns counted under their benches
+   CI's split of CPU time by bench on 6f19ee9 gave whole 155.9, law 18.9 and model 10.7 CPU-minutes, which held the planted faults' reruns of those benches: signoff reruns a fault's bench in .../faults/FAULT/run/spec/BENCH/, and the script knew only the project copy under /var/tmp/signoff-*/ as a fault's. Taken from the processes that started after the rows ended, the reruns were 19.6 CPU-minutes. scripts/cpu_by_bench.py now counts a process under a faults/FAULT/run folder as planted faults, with a test, and the README's table gives the split that way.

@@ -10,6 +10,21 @@ WINDOW_CENTRE_MVPP = 160.0
 WINDOW_HALF_DB = 3.0
 MISJUDGE_MARGIN_DB = 1.5
 
+# Absolute tolerances of the one rerun that the judge and whole-circuit runs
+# get when ngspice stops on a too small time step. The judge reference's HBTs
+# stopped a judge probe at ff, 85 C, 1.32 V with wcs passives (judge bench on
+# 0e8caa4) and the whole run at ff_hot (CI on 817f815), each within 9 ns of a
+# strobe, and both went through with these. 10 pA and 10 uV lie far under the
+# test path's 70 nA branches and the 0.75 mV a dB of the hold nodes at the
+# lower edge.
+RELAXED_TOLERANCES = "abstol=1e-11 vntol=1e-5"
+TIME_STEP_STOP = "Timestep too small"
+
+
+def stopped_on_time_step(log_text):
+    """True when an ngspice log's text shows a transient that stopped on a too small time step."""
+    return TIME_STEP_STOP in log_text
+
 
 def read_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""

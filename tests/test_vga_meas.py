@@ -202,3 +202,12 @@ def test_top_script_fails_on_a_missing_vector(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "meas", "vga_meas.py"), "top", str(table),
                              "vctrl", "bandwidth", str(tmp_path / "top.cmd")], capture_output=True)
     assert result.returncode != 0
+
+
+# time-step stop in an ngspice log
+
+def test_stopped_on_time_step_known_logs():
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 4.0311e-05, timestep = 1.25e-19: trouble with node \"x\""
+    assert vga_meas.stopped_on_time_step(stopped)
+    assert not vga_meas.stopped_on_time_step("Circuit: helvane\nNo. of Data Rows : 12000\njudge_done\n")
+    assert not vga_meas.stopped_on_time_step("")

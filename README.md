@@ -65,7 +65,7 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 
 The judge, near-edge, enable-drop, leakage, settling, replica, string, model-gain, comparator and reference rows are the project's own. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, and its planted layout fault is caught by LVS. The drawn core is 428 by 428 um (183,349 um2).
 
-Outside CI, the judge ran at the eleven crossings of the ranges and under four fixed-seed mismatch samples at three of them (doc/crossings.rst): no wrong bit anywhere, worst edge 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in any sample. At ss, -40 C, 1.08 V with bcs passives and at ff, 85 C, 1.32 V with wcs passives, where the judge of the second build sat 1.430 and 1.347 dB from an edge with up to 16 wrong bits in a sample, it now gives 0.216 and 0.111 dB with none. A 1 mV offset on one reference detector device moves the lower flip at tt by 0.009 dB (0.36 dB before the chop). The decision noise is an estimate, 0.09 to 0.21 dB rms at the lower edge (datasheet). The judge's mismatch samples at ss_hot run outside CI for CPU time.
+Outside CI, the judge bench (extracted core, schematic test path) ran at the eleven crossings of the ranges on 2aaef80, 24e282b and 3c73643, and under four fixed-seed mismatch samples at three of them on 5229c00 and 712693b (doc/crossings.rst, which names the commit of each): no wrong bit anywhere, worst edge 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in any sample. At ss, -40 C, 1.08 V with bcs passives and at ff, 85 C, 1.32 V with wcs passives, where the judge of the second build sat 1.430 and 1.347 dB from an edge with up to 16 wrong bits in a sample, it now gives 0.216 and 0.111 dB with none. A 1 mV offset on one reference detector device moves the lower flip at tt by 0.009 dB (judge bench on 3c00283; 0.36 dB before the chop). The decision noise is an estimate from .noise on the schematic test path, 0.09 to 0.21 dB rms at the lower edge (benches/judge_noise.sp on 3c00283, datasheet). The judge's mismatch samples at ss_hot run outside CI for CPU time.
 
 `signoff/pending` lists what is still open, and CI prints it: the companion range and the chain floorplan, which are planned and not built; the lowest step's input range at ss_cold; the string source at four crossings (worst -59.7 mV at sf, -40 C, 1.32 V); the decision noise against the plan's 0.1 dB rms budget; and CI's CPU time.
 
