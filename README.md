@@ -18,7 +18,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 6f19ee9 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). Later commits change only documents, the caption of one plot, and how the CPU split labels the planted faults' reruns. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 6f19ee9 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). Later commits change documents, the caption of one plot, how the CPU split labels the planted faults' reruns, and where the judge and whole-circuit benches take the tolerances of their one rerun after a too small time step (one shared definition, the same values); they were tested by `make test` and not by a further CI run. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
