@@ -52,7 +52,7 @@ Pins
      - test mode; the sequencer is held in reset while it is low
    * - start
      - input
-     - a rising edge starts the test, synchronised inside
+     - a rising edge starts the test. start is sampled on rising edges of clk through a synchroniser, so it must stay high across one of them at least, with the clock running (a pulse of one clock period or longer)
    * - word[7:0]
      - output
      - one bit for each step, 1 when the step passed
@@ -65,7 +65,7 @@ Normal operation
 
 With test_en low the bridges take vctrl through a T-switch, the test path draws nothing but leakage, and the clock may stop. The gain is highest at low vctrl, where the bridges are off. The dB-linear range begins at the top of the range, whose vctrl moves with the corner (table below), and the gain then falls by about 66 dB as vctrl rises. The law is steep, about 1 dB for each mV of vctrl over four cells, so its position also moves with the supply. vctrl is referred to vss while the cells' common mode follows vdd, and at a fixed vctrl the gain at the top changes by the amount in the row "gain change for +1 mV of vdd" for each mV of supply. A system that holds a gain with vctrl alone must therefore close its own loop around the VGA, as the receiver's AGC does. A control input referred to the replica would remove this dependence.
 
-The vctrl pin takes under 1 nA in normal use (row "vctrl pin leakage", with vctrl at 0 V and the core's bridge gates on the line).
+The vctrl pin takes under 1 nA with vctrl at 0 V and the core's bridge gates on the line (row "vctrl pin leakage"). Its current rises as vctrl nears vdd, and at ff_hot it passes 1 nA there.
 
 Current budget
 ~~~~~~~~~~~~~~

@@ -232,5 +232,10 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
      - medium
      - The whole-circuit rows that the lock names stay on the whole circuit at every corner. Since ad0a7e2 the near-edge tones ride in the whole runs at ss_cold, ss_hot and ff_hot (``near_edge_decisions_corners``), so the near-edge bench runs at tt only, and each new row of this build comes from the shortest bench that shows it: the reference's rows from a bench of the reference with the threshold string, its phase margin from an AC analysis of its loop, the comparator's headroom from the comparator alone, and the judge's mismatch rows from the same judge runs as its bits. The finding stands for the judge and whole-circuit runs themselves: see row 36 and the README's table by bench.
      - The table of CPU time by bench in the README.
+   * - 42
+     - The datasheet gave the vctrl current at 0 V as normal use, though it passes 1 nA near vdd at ff_hot, and gave start no width.
+     - low
+     - Both statements now name their condition.
+     - Datasheet only.
 
 Rows 31 to 36 are the findings of the review of the second build, and rows 37 to 41 those of the review of the plan for the third build (the project's design review, sections "Review of the second build" and "Review of the plan for the third build"). Each of them names the run that showed it there, and the fix and the covering run here. With these rows entered, the plan for this build has had its independent review; a later change of architecture brings its own.

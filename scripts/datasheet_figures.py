@@ -68,7 +68,7 @@ CORNER_FIGURES = [
     ("judge", "upper_edge_error_db", "upper edge, worst phase, from the edge (dB)", "", 3, TEST_PATH),
     ("judge", "judge_edge_error_db", "worst edge error (dB)", "at most 1.0", 3, TEST_PATH),
     ("judge", "itest_path_ua", "test path current while active (uA)", "", 1, TEST_PATH),
-    ("judge", "mux_leak_na", "vctrl pin leakage, normal use (nA)", "at most 1", 3, TEST_PATH),
+    ("judge", "mux_leak_na", "vctrl pin leakage, vctrl at 0 V (nA)", "at most 1", 3, TEST_PATH),
     ("enable_drop", "bridge_error_mv", "bridge line after test_en drops, clock stopped (mV)", "at most 1", 4, WHOLE),
     ("enable_drop", "test_current_ua", "test path current after the drop (uA)", "at most 2", 4, WHOLE),
     ("enable_drop", "tap_settle_mv", "bridge line at the end of a step's reset (mV)", "at most 0.1", 4, WHOLE),

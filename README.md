@@ -18,7 +18,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 6f19ee9 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). Later commits change documents, the caption of one plot, how the CPU split labels the planted faults' reruns, and where the judge and whole-circuit benches take the tolerances of their one rerun after a too small time step (one shared definition, the same values); they were tested by `make test` and not by a further CI run. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 6f19ee9 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). Later commits change documents, the caption of one plot, how the CPU split labels the planted faults' reruns, and where the judge and whole-circuit benches take the tolerances of their one rerun after a too small time step (one shared definition, the same values), and the copy of the locked limits, which now holds the reference's start-up, settling and phase-margin rows in place of the project's configuration (the same limits); they were tested by `make test`, `signoff lock` and `signoff validate`, and not by a further CI run. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 | stretch: dB-linear range at tt (dB) | at least 40 | 66.2 | tt | met, extracted core |
 | stretch: noise at tt (nV/rtHz) | at most 8 | 8.07 | tt | missed, extracted core |
 
-The judge, near-edge, enable-drop, leakage, settling, replica, string, model-gain, comparator and reference rows are the project's own. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, and its planted layout fault is caught by LVS. The drawn core is 428 by 428 um (183,349 um2).
+The judge, near-edge, enable-drop, leakage, settling, replica, string, model-gain, comparator and reference rows are the project's own, apart from the reference's start-up, settling and phase-margin rows, which the locked limits hold. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, and its planted layout fault is caught by LVS. The drawn core is 428 by 428 um (183,349 um2).
 
 Outside CI, the judge bench (extracted core, schematic test path) ran at the eleven crossings of the ranges on 2aaef80, 24e282b and 3c73643, and under four fixed-seed mismatch samples at three of them on 5229c00 and 712693b (doc/crossings.rst, which names the commit of each): no wrong bit anywhere, worst edge 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in any sample. At ss, -40 C, 1.08 V with bcs passives and at ff, 85 C, 1.32 V with wcs passives, where the judge of the second build sat 1.430 and 1.347 dB from an edge with up to 16 wrong bits in a sample, it now gives 0.216 and 0.111 dB with none. A 1 mV offset on one reference detector device moves the lower flip at tt by 0.009 dB (judge bench on 3c00283; 0.36 dB before the chop). The decision noise is an estimate from .noise on the schematic test path, 0.09 to 0.21 dB rms at the lower edge (benches/judge_noise.sp on 3c00283, datasheet). The judge's mismatch samples at ss_hot run outside CI for CPU time.
 
