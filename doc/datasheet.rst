@@ -65,7 +65,7 @@ Normal operation
 
 With test_en low the bridges take vctrl through a T-switch, the test path draws nothing but leakage, and the clock may stop. The gain is highest at low vctrl, where the bridges are off. The dB-linear range begins at the top of the range, whose vctrl moves with the corner (table below), and the gain then falls by about 66 dB as vctrl rises. The law is steep, about 1 dB for each mV of vctrl over four cells, so its position also moves with the supply. vctrl is referred to vss while the cells' common mode follows vdd, and at a fixed vctrl the gain at the top changes by the amount in the row "gain change for +1 mV of vdd" for each mV of supply. A system that holds a gain with vctrl alone must therefore close its own loop around the VGA, as the receiver's AGC does. A control input referred to the replica would remove this dependence.
 
-The vctrl pin takes under 1 nA with vctrl at 0 V and the core's bridge gates on the line (row "vctrl pin leakage"). Its current rises as vctrl nears vdd, and at ff_hot it passes 1 nA there.
+The vctrl pin takes under 1 nA with vctrl at 0 V and the core's bridge gates on the line (row "vctrl pin leakage"). Its current rises as vctrl nears vdd, and at ff_hot it passes 1 nA there (vctrl swept from 0 V to vdd with the test mode idle, extracted core and schematic test path, outside CI).
 
 Current budget
 ~~~~~~~~~~~~~~
