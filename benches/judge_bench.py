@@ -55,8 +55,8 @@ TIE_DB = 0.1
 
 # A run at the default settings that stops on a too small time step is run
 # once more with the relaxed tolerances (vga_meas.RELAXED_TOLERANCES). The
-# probe at ff, 85 C, 1.32 V with wcs passives that first stopped also went
-# through with a larger gmin or the trapezoidal rule.
+# probe at ff, 85 C, 1.32 V with wcs passives that first stopped, under gear,
+# also went through with a larger gmin or the trapezoidal rule.
 RELAXED_OPTIONS = f"option {vga_meas.RELAXED_TOLERANCES}"
 
 # Latch input ahead of each strobe, after both stored offsets
