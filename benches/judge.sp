@@ -47,9 +47,9 @@ Iacn outn 0 dc 0 ac 1
 * Trapezoidal rule, reltol 1e-4. At tt the eight flip estimates of the bits
 * run lie within 0.017 dB of a converged run (reltol 1e-5, 25 ns largest step,
 * default trtol), where those of gear at the same reltol lay up to 0.035 dB
-* off, and gear and the trapezoidal rule agree within 0.003 dB when tight.
-* It takes about a third less CPU than gear (judge bench at tt outside CI, on
-* d24f68b with each setting in turn; design failures, "Judge run past its
-* time-out").
+* off, and gear and the trapezoidal rule agree within 0.003 dB when tight
+* (judge bench at tt outside CI, on d24f68b with each setting in turn). In CI
+* on 5bc6ed4 the judge's runs took about a sixth less CPU than under gear at
+* like machine speed (design failures, "Judge run past its time-out").
 .options reltol=1e-4
 .end

@@ -106,7 +106,7 @@ Whole run stopping in the reference's HBTs
    In CI on 817f815 the whole-circuit run at ff_hot stopped on a too small time step 9 ns into the lower strobe of step 4, naming the judge reference's start-up sense HBT, as a judge probe had stopped at a crossing. The HBTs' self-heating was already off. The whole run now goes once more with abstol 1e-11 and vntol 1e-5 when it stops that way, as the judge bench's runs do, and fails if it stops again. In CI on 6f19ee9 the ff_hot run stopped the same way, went once more, and judged all its near-edge steps right; ss_cold, whose judge search had failed in the same CI on 817f815, found its flips (0.282 dB).
 
 Judge run past its time-out
-   CI on d24f68b failed its two judge mismatch rows at tt, because sample 2 had not finished after signoff's 30 minutes. Its long bits run, under gear at reltol 1e-4 with the loose truncation error, stopped on a too small time step at 229 us, 7 ns after the lower strobe of step 5, naming the reference's start-up sense HBT, and the bench ran it again at the probes' settings: the sample took 27 minutes here beside seven other runs (outside CI on d24f68b), and longer on the CI machine. At tt, bits runs at reltol 1e-5 with a 25 ns largest step and the default truncation error put the eight flip estimates within 0.003 dB of each other under gear and under the trapezoidal rule. Against them the bench's own settings lay up to 0.035 dB off under gear and 0.017 dB off under the trapezoidal rule, which also took sample 2's bits run through without a stop. The judge deck now runs the trapezoidal rule at reltol 1e-4, and the judge bench's time-out is 60 minutes, since one run may hold three bits runs.
+   CI on d24f68b failed its two judge mismatch rows at tt, because sample 2 had not finished after signoff's 30 minutes. Its long bits run, under gear at reltol 1e-4 with the loose truncation error, stopped on a too small time step at 229 us, 7 ns after the lower strobe of step 5, naming the reference's start-up sense HBT, and the bench ran it again at the probes' settings: the sample took 27 minutes here beside seven other runs (outside CI on d24f68b), and longer on the CI machine. At tt, bits runs at reltol 1e-5 with a 25 ns largest step and the default truncation error put the eight flip estimates within 0.003 dB of each other under gear and under the trapezoidal rule. Against them the bench's own settings lay up to 0.035 dB off under gear and 0.017 dB off under the trapezoidal rule, which also took sample 2's bits run through without a stop. The judge deck now runs the trapezoidal rule at reltol 1e-4, and the judge bench's time-out is 60 minutes, since one run may hold three bits runs. In CI on a clean clone of 5bc6ed4 every judge run went through with no stop, the rows passed with edge errors of at most 0.307 dB at the corners, 0.237 dB in the samples at tt and 0.544 dB in those at ff_hot, and the twelve runs took 170.5 CPU-minutes against 170.7 under gear on 6f19ee9, while the unchanged whole-circuit runs took 1.19 times as long as there.
 
 Judge noise deck
    The decision-noise deck's first runs gave a zero noise (the noise source had no AC value, and the integrated noise was read from a plot name that another analysis had taken) and measured the detectors' slope at twice the edges' amplitude. It now fails on zero noise and takes its tones at each edge's differential peak.

@@ -205,7 +205,7 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 36
      - CI neared its time limit on a small machine: 175 to 183 CPU-minutes in the project's own runs, 90 to 106 minutes on two cores.
      - medium
-     - Not met. CI on a clean clone of 6f19ee9 took 406.7 CPU-minutes and 4273 s on 8 cores, of which the judge's twelve runs took 170.7 and the eleven whole-circuit runs 145.0 (the README's table by bench); the same unchanged benches ran about 1.6 times slower there than in CI on 817f815 (277.0 CPU-minutes). Three attempts are recorded: four tone phases in place of eight halved the judge's bits run and stand; a smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the reference's HBTs, so both were dropped (design failures). The specification fixes 4 us of reset and 16 us of acquisition before each strobe, and the upper strobe needs its own acquisition, so a shorter test step gains under a tenth. Listed in signoff/pending as ci_cpu_time with the figure.
+     - Not met. CI on a clean clone of 5bc6ed4 took 444.9 CPU-minutes and 4517 s on 8 cores, of which the eleven whole-circuit runs took 172.7 and the judge's twelve runs 170.5 (the README's table by bench); the unchanged benches ran 1.15 to 1.19 times as long there as in CI on 6f19ee9 (406.7 CPU-minutes). Four attempts are recorded: four tone phases in place of eight halved the judge's bits run, and the trapezoidal rule in the judge deck, closer to a converged run than gear, took about a sixth off its runs, and both stand; a smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the reference's HBTs, so both were dropped (design failures). The specification fixes 4 us of reset and 16 us of acquisition before each strobe, and the upper strobe needs its own acquisition, so a shorter test step gains under a tenth. Listed in signoff/pending as ci_cpu_time with the figure.
      - CI's printed CPU time and the table of CPU time by bench in the README.
    * - 37
      - A shunt divider at g1 would load the input at step 0 and float its plate (plan review).

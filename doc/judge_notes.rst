@@ -222,6 +222,6 @@ With all four, the judge bench gives these worst-phase flips at the corners, nom
      - +0.259
      - 0.259
 
-In CI on a clean clone of 6f19ee9, the final circuit with the level-corrected probes, the worst-phase flips are -0.139 dB (upper) at tt, -0.282 dB (upper) at ss_cold, -0.138 dB (upper) at ss_hot and +0.306 dB (upper) at ff_hot, with the lower edge at +0.030, -0.072, +0.109 and +0.275 dB; the four samples give 0.159, 0.217, 0.262 and 0.157 dB at tt and 0.492, 0.486, 0.584 and 0.391 dB at ff_hot, with no wrong bit (doc/datasheet_figures.rst). Before it, under mismatch at ff_hot the four fixed-seed samples gave no wrong bit and edge errors of 0.492, 0.482, 0.581 and 0.415 dB (outside CI on 3c73643). The crossings and their mismatch samples are in the notes on the crossings of the ranges. CI holds the edge error at the four corners and in its four samples at tt and at ff_hot (rows judge_edge_error, judge_edge_error_mismatch and judge_edge_error_mismatch_hot).
+In CI on a clean clone of 5bc6ed4, the final circuit with the level-corrected probes and the judge deck on the trapezoidal rule, the worst-phase flips are -0.190 dB (upper) at tt, -0.307 dB (upper) at ss_cold, +0.080 dB (lower) at ss_hot and +0.307 dB (upper) at ff_hot, with the lower edge at -0.038, -0.054, +0.080 and +0.248 dB; the four samples give 0.142, 0.140, 0.237 and 0.113 dB at tt and 0.479, 0.460, 0.544 and 0.376 dB at ff_hot, with no wrong bit (doc/datasheet_figures.rst). Under gear, in CI on 6f19ee9, the same corners gave 0.139, 0.282, 0.138 and 0.306 dB. Before it, under mismatch at ff_hot the four fixed-seed samples gave no wrong bit and edge errors of 0.492, 0.482, 0.581 and 0.415 dB (outside CI on 3c73643). The crossings and their mismatch samples are in the notes on the crossings of the ranges. CI holds the edge error at the four corners and in its four samples at tt and at ff_hot (rows judge_edge_error, judge_edge_error_mismatch and judge_edge_error_mismatch_hot).
 
 The decision noise, from benches/judge_noise.sp (outside CI on 3c00283), is 0.09 to 0.21 dB rms at the lower edge and 0.03 to 0.06 dB rms at the upper edge over the corners and two crossings. The continuous noise of the detectors and the comparator integrated over the band counts most, then the kT/C frozen on the reference gates and on the first storage node. It is an estimate, since the transient runs are noiseless.

@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 out=build/whole
 mkdir -p "$out"
 echo "Running the whole circuit at tt (eight test steps, 334 us of transient with the sequencer in d_cosim)."
-echo "This takes 9 to 15 minutes on one core with the extracted core. The log goes to $out/sim.log."
+echo "This takes 9 to 16 minutes on one core with the extracted core. The log goes to $out/sim.log."
 
 signoff sim signoff/vga.toml whole --corner tt --samples 0 --out "$out/run" > "$out/sim.log" 2>&1
 status=$?

@@ -18,7 +18,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 6f19ee9 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). Later commits change documents, the caption of one plot, how the CPU split labels the planted faults' reruns, and where the judge and whole-circuit benches take the tolerances of their one rerun after a too small time step (one shared definition, the same values), and the copy of the locked limits, which now holds the reference's start-up, settling and phase-margin rows in place of the project's configuration (the same limits); they were tested by `make test`, `signoff lock` and `signoff validate`, and not by a further CI run. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 5bc6ed4 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). That clone had no locked limits beside it, so its lock check printed not applicable; `signoff lock` on the project passes. Later commits change documents and comments only, and were tested by `make test`, `signoff lock` and `signoff validate`, not by a further CI run. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -43,9 +43,9 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 | judge: wrong bits at 1.5 dB from each edge, four tone phases | 0 | 0 | every corner | met, extracted core |
 | judge under mismatch, 4 samples | 0 | 0 | tt, every sample | met, extracted core |
 | judge under mismatch at ff_hot, 4 samples | 0 | 0 | ff_hot, every sample | met, extracted core |
-| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.306 | ff_hot | met, extracted core |
-| judge edge error under mismatch, 4 samples (dB) | at most 1.0 | 0.262 | tt, sample 3 | met, extracted core |
-| judge edge error under mismatch at ff_hot, 4 samples (dB) | at most 1.0 | 0.584 | ff_hot, sample 3 | met, extracted core |
+| judge: worst flip level from its window edge (dB) | at most 1.0 | 0.307 | ss_cold and ff_hot | met, extracted core |
+| judge edge error under mismatch, 4 samples (dB) | at most 1.0 | 0.237 | tt, sample 3 | met, extracted core |
+| judge edge error under mismatch at ff_hot, 4 samples (dB) | at most 1.0 | 0.544 | ff_hot, sample 3 | met, extracted core |
 | comparator input pair, vds over vdsat in reset (mV) | at least 100 | 222.7 | ff_hot | met, schematic test path |
 | near-edge steps whose bit disagrees with their side | 0 | 0 | every corner | met, extracted core |
 | bridge minus vctrl after test_en drops (mV) | at most 1 | 0.0023 | ss_cold | met, extracted core |
@@ -65,44 +65,44 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 
 The judge, near-edge, enable-drop, leakage, settling, replica, string, model-gain, comparator and reference rows are the project's own, apart from the reference's start-up, settling and phase-margin rows, which the locked limits hold. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, and its planted layout fault is caught by LVS. The drawn core is 428 by 428 um (183,349 um2).
 
-Outside CI, the judge bench (extracted core, schematic test path) ran at the eleven crossings of the ranges on 2aaef80, 24e282b and 3c73643, and under four fixed-seed mismatch samples at three of them on 5229c00 and 712693b (doc/crossings.rst, which names the commit of each): no wrong bit anywhere, worst edge 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in any sample. At ss, -40 C, 1.08 V with bcs passives and at ff, 85 C, 1.32 V with wcs passives, where the judge of the second build sat 1.430 and 1.347 dB from an edge with up to 16 wrong bits in a sample, it now gives 0.216 and 0.111 dB with none. A 1 mV offset on one reference detector device moves the lower flip at tt by 0.009 dB (judge bench on 3c00283; 0.36 dB before the chop). The decision noise is an estimate from .noise on the schematic test path, 0.09 to 0.21 dB rms at the lower edge (benches/judge_noise.sp on 3c00283, datasheet). The judge's mismatch samples at ss_hot run outside CI for CPU time.
+Outside CI, the judge bench (extracted core, schematic test path) ran at the eleven crossings of the ranges on 2aaef80, 24e282b and 3c73643, and under four fixed-seed mismatch samples at three of them on 5229c00 and 712693b (doc/crossings.rst, which names the commit of each): no wrong bit anywhere, worst edge 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in any sample. At ss, -40 C, 1.08 V with bcs passives and at ff, 85 C, 1.32 V with wcs passives, where the judge of the second build sat 1.430 and 1.347 dB from an edge with up to 16 wrong bits in a sample, it now gives 0.216 and 0.111 dB with none. A 1 mV offset on one reference detector device moves the lower flip at tt by 0.009 dB (judge bench on 3c00283; 0.36 dB before the chop). The decision noise is an estimate from .noise on the schematic test path, 0.09 to 0.21 dB rms at the lower edge (benches/judge_noise.sp on 3c00283, datasheet). The judge's mismatch samples at ss_hot run outside CI for CPU time. These runs outside CI used the judge deck's earlier gear integration; at tt its flip estimates lay within 0.035 dB of a converged run, against 0.017 dB for the trapezoidal rule that the deck now runs (design failures, "Judge run past its time-out"), and they were not repeated.
 
 `signoff/pending` lists what is still open, and CI prints it: the companion range and the chain floorplan, which are planned and not built; the lowest step's input range at ss_cold; the string source at four crossings (worst -59.7 mV at sf, -40 C, 1.32 V); the decision noise against the plan's 0.1 dB rms budget; and CI's CPU time.
 
 ## CI time
 
-CI on 8 cores took 4273 s (71 minutes) of wall time and 406.7 CPU-minutes on a clean clone of 6f19ee9, against 150 CPU-minutes for a small machine, so on two cores it would take at least 203 minutes and pass the 120-minute limit. The table below is CI's own split by bench on that run, against which every addition is held. The judge's twelve runs (four corners, four samples at tt and four at ff_hot) and the eleven whole-circuit runs (four corners and six samples at tt, with ff_hot run a second time after a too small time step) are most of it. CI printed the planted faults' reruns of whole, law and model inside those benches' rows; here they are counted as planted faults, taken from the processes that started after the rows ended (the script now labels them so, scripts/cpu_by_bench.py).
+CI on 8 cores took 4517 s (75 minutes) of wall time and 444.9 CPU-minutes on a clean clone of 5bc6ed4, with nothing else running on the machine, against 150 CPU-minutes for a small machine, so on two cores it would take at least 222 minutes and pass the 120-minute limit. The table below is CI's own split by bench on that run, against which every addition is held. The eleven whole-circuit runs (four corners and six samples at tt, with ff_hot run a second time after a too small time step) and the judge's twelve runs (four corners, four samples at tt and four at ff_hot) are most of it. The planted faults' reruns of whole, law and model are counted as planted faults (scripts/cpu_by_bench.py).
 
 | bench | CPU-minutes |
 |---|---|
-| judge | 170.7 |
-| whole | 145.0 |
-| planted faults (builds and reruns of whole, model and law) | 21.5 |
-| law | 15.5 |
-| near_edge (tt) | 12.9 |
-| enable_drop | 12.6 |
-| compression | 9.0 |
-| noise | 5.6 |
-| model | 5.3 |
-| other (build, extraction, tests) | 4.9 |
-| reference | 0.3 |
+| whole | 172.7 |
+| judge | 170.5 |
+| planted faults (builds and reruns of whole, model and law) | 22.6 |
+| law | 17.8 |
+| enable_drop | 14.9 |
+| near_edge (tt) | 12.7 |
+| compression | 9.8 |
+| model | 7.9 |
+| noise | 5.9 |
+| other (build, extraction, tests) | 5.7 |
+| reference | 0.4 |
+| string | 0.3 |
 | supply | 0.2 |
-| string | 0.2 |
 | comparator | 0.1 |
 | reference_loop | 0.1 |
 | flow | 0.0 |
-| not sampled (short processes, shells) | 2.9 |
-| total | 406.7 |
+| not sampled (short processes, shells) | 3.2 |
+| total | 444.9 |
 
-The same benches ran slower per run on this machine than in earlier runs: CI on a clean clone of 817f815 took 277.0 CPU-minutes, with 11.2 CPU-minutes for law and 8.3 for enable_drop, which did not change since, against 18.9 and 12.6 here (law with its planted fault's reruns in both); CI on ece03ae, before the judge reference and the chop, took 183.2. Either way CI stays over 150 CPU-minutes.
+The same benches ran slower per run on this machine than in earlier runs: the benches that did not change since CI on 6f19ee9 took 1.15 to 1.19 times as long here (whole 172.7 against 145.0, law 17.8 against 15.5, enable_drop 14.9 against 12.6 CPU-minutes), CI on a clean clone of 817f815 took 277.0 CPU-minutes, and CI on ece03ae, before the judge reference and the chop, took 183.2. The judge's 170.5 against 170.7 on 6f19ee9 is therefore about a sixth less at like speed, from the trapezoidal rule that its deck now runs. Either way CI stays over 150 CPU-minutes.
 
-The judge reference's 72 HBTs and the chop's 16 swaps before each strobe lengthen every judge and whole-circuit run. Four tone phases in place of eight halved the judge's bits run (each phase and the one 180 degrees on gave the same flips within 0.03 dB). A smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the HBTs, so both were dropped (doc/design_failures.rst). A shorter test step would shorten every judge and whole-circuit run together, but the specification fixes 4 us of reset and 16 us of acquisition before the lower strobe, and the upper strobe needs 16 us of its own after the threshold changes, so the 40 us step can lose under a tenth. What is left is the count of runs that the rows ask for, at 12 to 15 CPU-minutes each on this machine; CI's CPU time is listed in signoff/pending as ci_cpu_time with this run's figure.
+The judge reference's 72 HBTs and the chop's 16 swaps before each strobe lengthen every judge and whole-circuit run. Four tone phases in place of eight halved the judge's bits run (each phase and the one 180 degrees on gave the same flips within 0.03 dB). A smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the HBTs, so both were dropped (doc/design_failures.rst). The judge deck's move from gear to the trapezoidal rule at the same reltol, closer to a converged run, stands. A shorter test step would shorten every judge and whole-circuit run together, but the specification fixes 4 us of reset and 16 us of acquisition before the lower strobe, and the upper strobe needs 16 us of its own after the threshold changes, so the 40 us step can lose under a tenth. What is left is the count of runs that the rows ask for, at 12 to 15 CPU-minutes each on this machine; CI's CPU time is listed in signoff/pending as ci_cpu_time with this run's figure.
 
 The cascade's biases are all mirrored from iref. The test path's judge reference is self-biased and has a feedback amplifier, so it brings its own rows: start-up (the string current after a supply ramp from 0 V and after ten rises on a live supply, at least 3 uA, and settled within 0.04% 12 us after ten rises), its current with ten low, its mirror and amplifier headroom, and the phase margin of its loop (at least 45 degrees, from a double-injection AC analysis), all at every corner. The design has no memory.
 
 ## Commands
 
-The main job draws and extracts the core, runs the whole circuit at typical on it with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes 9 to 15 minutes on one core with the judge reference and the chop in the test path (864 s for the whole run at tt in CI on 6f19ee9, beside seven other runs), says so when it starts, and fails only when the run gives no figures:
+The main job draws and extracts the core, runs the whole circuit at typical on it with the sequencer in d_cosim, and prints each step's output level, gain and bit. It takes 9 to 16 minutes on one core with the judge reference and the chop in the test path (960 s for the whole run at tt in CI on 5bc6ed4, beside seven other runs), says so when it starts, and fails only when the run gives no figures:
 
     make whole
 
