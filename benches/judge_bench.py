@@ -1,5 +1,6 @@
 """Judge bench: the test path on the real core, bits at 1.5 dB from each window edge and the flip levels."""
 
+import glob
 import math
 import os
 import re
@@ -190,6 +191,8 @@ def stimulus(cases, vdd, bits, loose=None, relaxed=False):
         *([f"option trtol={BITS_TRTOL}"] if loose else []),
         *([RELAXED_OPTIONS] if relaxed else []),
         f"tran 2n {end:.9g} 0 {BITS_MAX_STEP if loose else MAX_STEP:.3g}",
+        # Where the run's time goes: time points, iterations, load and solve
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
@@ -519,10 +522,17 @@ def main():
             print(f"flip_{edge}_p{PHASE_STEP_DEG * phase:03d}_mvpp = {levels[(edge, phase)]:.2f}")
 
 
+def print_stops(folder):
+    """Print how many of the run's simulations stopped on a too small time step, each run once more."""
+    logs = sorted(glob.glob(os.path.join(folder, "judge_*.log")))
+    print(f"time_step_stops = {vga_meas.time_step_stops(logs)}")
+
+
 def command():
     """Exit status: 1 when a simulation or a reading fails, 0 otherwise, flip level or none."""
     try:
         main()
+        print_stops(os.environ["SIGNOFF_DIR"])
     except (BenchError, KeyError, OSError, ValueError) as error:
         print(f"judge_bench: {error}", file=sys.stderr)
         return 1

@@ -36,6 +36,9 @@ CHECK_STOP_S = 6e-6
 # "Probe run stopping in the reference's HBTs").
 RELAXED_OPTIONS = f".options {vga_meas.RELAXED_TOLERANCES}"
 
+# The log of a whole run that stopped, kept beside its rerun's
+STOPPED_LOG = "near_edge_whole_stopped.log"
+
 STEPS_DECK = "benches/near_edge_steps.sp"
 WHOLE_DECK = "benches/whole.sp"
 TOP_CELL = "cells/helvane_vga.spice"
@@ -282,6 +285,7 @@ def whole_run(root, folder, tones):
             raise
         print(f"near_edge: the whole run stopped on a too small time step, run again with '{RELAXED_OPTIONS}'",
               file=sys.stderr)
+        os.replace(os.path.join(folder, "near_edge_whole.log"), os.path.join(folder, STOPPED_LOG))
         with open(source, "w") as handle:
             handle.write("\n".join(deck[:1] + [RELAXED_OPTIONS] + deck[1:]) + "\n")
         (table,) = run_deck(source, "near_edge_whole", folder, tables=("whole.dat",))
@@ -295,6 +299,12 @@ def stopped_on_time_step(log):
             return vga_meas.stopped_on_time_step(handle.read())
     except OSError:
         return False
+
+
+def whole_time_step_stops(folder):
+    """Count of the whole runs in folder that stopped on a too small time step; each ran once more."""
+    path = os.path.join(folder, STOPPED_LOG)
+    return vga_meas.time_step_stops([path]) if os.path.exists(path) else 0
 
 
 def figures(root, folder, supply):
@@ -320,7 +330,7 @@ def figures(root, folder, supply):
             lines += [(f"level_step{k}_mvpp", f"{levels[k]:.2f}"), (f"edge_step{k}_db", f"{edge_margin_db(levels[k]):.3f}")]
         lines.append((f"bit_step{k}", f"{-1 if bits[k] is None else bits[k]}"))
     lines += [("placement_error_db", f"{abs(error_db):.3f}"), ("steps_judged", f"{steps['steps_judged']}"),
-              ("wrong_decisions", f"{wrong}")]
+              ("wrong_decisions", f"{wrong}"), ("time_step_stops", f"{whole_time_step_stops(folder)}")]
 
     # A step that missed its place would be judged against an edge that it was never meant to test
     if abs(error_db) > PLACEMENT_TOLERANCE_DB:

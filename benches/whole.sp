@@ -68,6 +68,8 @@ Cdone done 0 50f
 * extracted core, with the same step gains to 0.001 dB.
 option klu
 tran 10n 333.75u 0 50n
+* Where the run's time goes: time points, iterations, load and solve
+rusage all
 
 * Replica against the cells in step 0, once the string has charged the
 * bridge line (about 3.8 us after the enable)

@@ -39,7 +39,7 @@ def main():
             lines = whole_post.figures(whole_post.measure_steps(table, supply))
         except ValueError as error:
             raise BenchError(f"whole.dat: {error}") from error
-        lines.append(("near_edge_tones", "0"))
+        lines += [("time_step_stops", f"{near_edge.whole_time_step_stops(folder)}"), ("near_edge_tones", "0")]
     else:
         lines, steps = near_edge.figures(root, folder, supply)
         counts = dict(whole_post.figures(steps))

@@ -26,6 +26,19 @@ def stopped_on_time_step(log_text):
     return TIME_STEP_STOP in log_text
 
 
+def time_step_stops(log_paths):
+    """Count of the ngspice logs at log_paths that show a transient stopped on a too small time step.
+
+    Each such stop is one rerun of a bench, so the bench prints this count
+    beside its figures. A missing log fails.
+    """
+    count = 0
+    for path in log_paths:
+        with open(path) as handle:
+            count += stopped_on_time_step(handle.read())
+    return count
+
+
 def read_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:

@@ -339,6 +339,15 @@ def test_a_run_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
     assert broken.calls == 1
 
 
+def test_print_stops_counts_the_runs_that_stopped(monkeypatch, tmp_path, capsys):
+    fake = FakeNgspice(stops={1, 2})
+    monkeypatch.setattr(judge_bench.subprocess, "run", fake)
+    judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=True, tag="bits")
+    judge_bench.simulate("deck.sp", str(tmp_path), judge_bench.bit_cases()[:2], 1.2, bits=False, tag="probe0")
+    judge_bench.print_stops(str(tmp_path))
+    assert "time_step_stops = 2" in capsys.readouterr().out
+
+
 def test_read_steps_fails_on_a_missing_vector():
     time = np.arange(0, 100e-6, 20e-9)
     table = {"time": time, "v(cmp)": 0 * time, "v(outp)": 0 * time, "v(outn)": 0 * time}

@@ -311,9 +311,19 @@ def test_a_whole_run_that_stops_on_its_time_step_runs_once_more_relaxed(tmp_path
     monkeypatch.setattr(near_edge, "run_deck", stopping_run_deck(seen, 1))
     near_edge.whole_run(root, folder, [1e-3] * 8)
     assert len(seen) == 2
+    assert near_edge.whole_time_step_stops(folder) == 1
     assert near_edge.RELAXED_OPTIONS not in seen[0]
     assert seen[1][1] == near_edge.RELAXED_OPTIONS
     assert seen[1][:1] + seen[1][2:] == seen[0]
+
+
+def test_a_whole_run_that_goes_through_counts_no_stop(tmp_path, monkeypatch):
+    root, folder = make_root(tmp_path)
+    seen = []
+    monkeypatch.setattr(near_edge, "run_deck", stopping_run_deck(seen, 0))
+    near_edge.whole_run(root, folder, [1e-3] * 8)
+    assert len(seen) == 1
+    assert near_edge.whole_time_step_stops(folder) == 0
 
 
 def test_a_relaxed_whole_run_that_stops_fails(tmp_path, monkeypatch):

@@ -211,3 +211,20 @@ def test_stopped_on_time_step_known_logs():
     assert vga_meas.stopped_on_time_step(stopped)
     assert not vga_meas.stopped_on_time_step("Circuit: helvane\nNo. of Data Rows : 12000\njudge_done\n")
     assert not vga_meas.stopped_on_time_step("")
+
+
+def test_time_step_stops_counts_the_stopped_logs(tmp_path):
+    stopped = tmp_path / "a.log"
+    stopped.write_text("doAnalyses: TRAN:  Timestep too small; time = 0.000229007, timestep = 1.25e-19\n")
+    clean = tmp_path / "b.log"
+    clean.write_text("No. of Data Rows : 7963\njudge_done\n")
+    again = tmp_path / "c.log"
+    again.write_text("Timestep too small\n")
+    assert vga_meas.time_step_stops([stopped, clean, again]) == 2
+    assert vga_meas.time_step_stops([clean, stopped]) == 1
+    assert vga_meas.time_step_stops([]) == 0
+
+
+def test_time_step_stops_fails_on_a_missing_log(tmp_path):
+    with pytest.raises(OSError):
+        vga_meas.time_step_stops([tmp_path / "missing.log"])
