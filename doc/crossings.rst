@@ -239,7 +239,7 @@ The string source is short of its saturation voltage plus 50 mV at four crossing
 Judge
 -----
 
-The judge bench (extracted core, schematic test path) ran at every crossing on the third build's test path: at the first seven on commit 2aaef80, at ss, -40 C, 1.08 V with bcs passives on 24e282b, whose circuits and benches are those of 2aaef80, and at the other three new ones on commit 3c73643, which differs from them only in the reference's HBT self-heating (under 0.1 K of heating in any unit) and in the judge bench's gmin (1e-10 S, which moved the flips of a bench of the test path's blocks by under 0.01 dB). The reference, reference loop and comparator benches ran at every crossing on commit 3c73643. Edge errors are the worst phase of each edge in dB from the edge, positive above it; the limit on judge_edge_error is 1.0 dB and the design aims at 0.8 dB.
+The judge bench (extracted core, schematic test path) ran at every crossing on commit 9e7faae, with its deck on the trapezoidal rule at reltol 1e-4, and gave the wrong bits and edge errors in the table, with no run stopping on its time step. Before that it ran under gear on the third build's test path: at the first seven on commit 2aaef80, at ss, -40 C, 1.08 V with bcs passives on 24e282b, whose circuits and benches are those of 2aaef80, and at the other three new ones on commit 3c73643, which differs from them only in the reference's HBT self-heating (under 0.1 K of heating in any unit) and in the judge bench's gmin (1e-10 S, which moved the flips of a bench of the test path's blocks by under 0.01 dB). The reference, reference loop and comparator benches ran at every crossing on commit 3c73643, and their columns come from those runs. Edge errors are the worst phase of each edge in dB from the edge, positive above it; the limit on judge_edge_error is 1.0 dB and the design aims at 0.8 dB.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +255,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - Reference loop phase margin (deg)
    * - ff, 85 C, 1.08 V, bcs
      - 0
-     - +0.237
-     - +0.251
+     - +0.257
+     - +0.280
      - 183.0
      - 4.79
      - 0
@@ -264,8 +264,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 68.1
    * - ff, -40 C, 1.32 V, bcs
      - 0
-     - +0.029
-     - -0.187
+     - -0.045
+     - -0.195
      - 307.7
      - 4.90
      - 0
@@ -273,8 +273,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 61.5
    * - sf, 27 C, 1.2 V
      - 0
-     - -0.055
-     - -0.126
+     - +0.066
+     - -0.207
      - 320.9
      - 4.37
      - 0
@@ -282,8 +282,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 65.3
    * - fs, 27 C, 1.2 V
      - 0
-     - +0.034
-     - -0.157
+     - -0.039
+     - -0.148
      - 202.7
      - 4.39
      - 0
@@ -291,8 +291,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 64.7
    * - ss, 27 C, 1.08 V, bcs
      - 0
-     - +0.155
-     - +0.054
+     - +0.131
+     - -0.068
      - 262.1
      - 4.82
      - 0
@@ -300,8 +300,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 66.8
    * - sf, -40 C, 1.32 V
      - 0
-     - -0.158
-     - -0.320
+     - -0.133
+     - -0.319
      - 389.3
      - 4.41
      - 0
@@ -309,8 +309,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 61.5
    * - fs, -40 C, 1.32 V
      - 0
-     - -0.132
-     - -0.324
+     - -0.103
+     - -0.348
      - 270.8
      - 4.42
      - 0
@@ -318,8 +318,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 60.6
    * - ss, -40 C, 1.08 V, bcs
      - 0
-     - +0.112
-     - -0.216
+     - +0.028
+     - -0.227
      - 312.1
      - 4.86
      - 0
@@ -327,8 +327,8 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 63.5
    * - ss, 85 C, 1.08 V, bcs
      - 0
-     - +0.298
-     - +0.114
+     - +0.294
+     - +0.165
      - 222.4
      - 4.77
      - 0
@@ -337,7 +337,7 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
    * - ff, 85 C, 1.32 V, wcs
      - 0
      - +0.054
-     - +0.111
+     - +0.091
      - 224.1
      - 3.98
      - 0
@@ -345,19 +345,19 @@ The judge bench (extracted core, schematic test path) ran at every crossing on t
      - 66.1
    * - ff, -40 C, 1.32 V, wcs
      - 0
-     - -0.058
-     - -0.319
+     - -0.119
+     - -0.304
      - 308.7
      - 4.05
      - 0
      - 454 / 290
      - 59.5
 
-No crossing gives a wrong bit, and the worst edge sits 0.324 dB from its window edge, at fs, -40 C, 1.32 V, against the 1.0 dB limit and the 0.8 dB aim. The two crossings that the review of the second build ran went from 1.430 dB (ss, -40 C, 1.08 V, bcs) and 1.347 dB (ff, 85 C, 1.32 V, wcs) before this build (judge bench on b11d8ce) to 0.216 and 0.111 dB. The three worst crossings lie within 0.005 dB of each other (fs and sf at -40 C and 1.32 V, and ff at -40 C and 1.32 V with wcs passives), all on the upper edge and below it; the upper flips sit lowest at -40 C, as at ss_cold among the corners.
+No crossing gives a wrong bit, and the worst edge sits 0.348 dB from its window edge, at fs, -40 C, 1.32 V (0.324 dB there under gear), against the 1.0 dB limit and the 0.8 dB aim. The two crossings that the review of the second build ran went from 1.430 dB (ss, -40 C, 1.08 V, bcs) and 1.347 dB (ff, 85 C, 1.32 V, wcs) before this build (judge bench on b11d8ce) to 0.227 and 0.091 dB. The three worst crossings lie within 0.044 dB of each other (fs and sf at -40 C and 1.32 V, and ff at -40 C and 1.32 V with wcs passives), all on the upper edge and below it; the upper flips sit lowest at -40 C, as at ss_cold among the corners.
 
 Each comparator input pair keeps at least 183 mV over its saturation voltage (ff, 85 C, 1.08 V, bcs), the reference starts and settles at every crossing (within the printed resolution 12 us after ten rises, ss, -40 C, 1.08 V with bcs passives included, where the plan asked for 0.04% at the first release of reset), its amplifier keeps at least 64 mV of headroom (ss, -40 C, 1.08 V, bcs) and its loop at least 59.6 degrees of phase margin (ff, -40 C, 1.32 V, wcs).
 
-Under mismatch, four fixed-seed samples ran at the crossing of the review's mismatch run and at the worst crossings (``signoff sim scripts/crossings.toml judge --corner C --samples 4``, outside CI). None gives a wrong bit.
+Under mismatch, four fixed-seed samples ran at the crossing of the review's mismatch run and at the worst crossings (``signoff sim scripts/crossings.toml judge --corner C --samples 4``, outside CI). None gives a wrong bit. These samples ran under gear and were not repeated with the trapezoidal rule.
 
 .. list-table::
    :header-rows: 1

@@ -180,7 +180,7 @@ The first build was read again by a reviewer who had no part in it (rows 13 to 1
    * - 31
      - The thresholds still scaled with the rppd sheet. At ss, -40 C, 1.08 V with bcs passives the judge bench gave judge_edge_error 1.430 dB with no wrong bit, and at ff, 85 C, 1.32 V with wcs passives 1.347 dB, and 3, 16, 16 and 5 wrong bits in four mismatch samples there (judge bench outside CI on b11d8ce, before any change; both crossings are now in scripts/crossings.toml with ss at 85 C and ff at -40 C beside them).
      - high
-     - A Banba current-mode bandgap on npn13G2 (cells/test_reference.spice) forces VBE and VT*ln(8) across rppd units and feeds the threshold string through a cascoded sink, so each threshold is a ratio of rppd units times a bandgap voltage; the lower pair moved by 0.3% over tt, ss_cold and ff_hot in a bench of the test path's blocks (outside CI on 0e8caa4). The reference has a start-up circuit, prints its mirror and amplifier headroom, and is on only in test mode. With it the judge gives judge_edge_error 0.139 dB at tt and at most 0.306 dB over the four corners (ff_hot), at most 0.262 dB in the four samples at tt and 0.584 dB in the four at ff_hot, with no wrong bit anywhere (CI on a clean clone of 6f19ee9); at the crossings 0.216 dB at ss, -40 C, 1.08 V, bcs and 0.111 dB at ff, 85 C, 1.32 V, wcs, the worst 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in the four samples at each of three crossings, with no wrong bit (judge bench outside CI, notes on the crossings of the ranges, section "Judge").
+     - A Banba current-mode bandgap on npn13G2 (cells/test_reference.spice) forces VBE and VT*ln(8) across rppd units and feeds the threshold string through a cascoded sink, so each threshold is a ratio of rppd units times a bandgap voltage; the lower pair moved by 0.3% over tt, ss_cold and ff_hot in a bench of the test path's blocks (outside CI on 0e8caa4). The reference has a start-up circuit, prints its mirror and amplifier headroom, and is on only in test mode. With it the judge gives judge_edge_error 0.190 dB at tt and at most 0.307 dB over the four corners (ss_cold and ff_hot), at most 0.237 dB in the four samples at tt and 0.544 dB in the four at ff_hot, with no wrong bit anywhere (CI on a clean clone of 5bc6ed4); at the crossings 0.227 dB at ss, -40 C, 1.08 V, bcs and 0.091 dB at ff, 85 C, 1.32 V, wcs, the worst 0.348 dB at fs, -40 C, 1.32 V, with no wrong bit (judge bench outside CI on 9e7faae), and at most 0.340 dB in the four samples at each of three crossings under the deck's earlier gear integration (notes on the crossings of the ranges, section "Judge").
      - ``judge_edge_error`` at every corner; the judge bench at every crossing and under mismatch at the worst (doc/crossings.rst); ``reference_start``, ``reference_settling``, ``reference_off_current``, ``reference_mirror_headroom``, ``reference_amplifier_headroom`` and ``reference_phase_margin`` at every corner.
    * - 32
      - The comparator's first stage lost its gain at ff, 85 C, 1.32 V with wcs passives, because its outputs sat an I times rppd drop under vdd while its inputs followed det_bias.

@@ -18,7 +18,7 @@ Helvane is an analog-controlled, dB-linear IF variable-gain amplifier for the 1 
 
 ## Results
 
-The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 5bc6ed4 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). That clone had no locked limits beside it, so its lock check printed not applicable; `signoff lock` on the project passes. Later commits change documents and comments only, and were tested by `make test`, `signoff lock` and `signoff validate`, not by a further CI run. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
+The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), and over the fixed-seed mismatch samples where a row has them. They come from CI on a clean clone of commit 5bc6ed4 (SIGNOFF PASS on both configurations: 39 of 39 rows and 5 of 5 planted faults on vga; DRC, LVS, extraction, its row and its planted fault on core). That clone had no locked limits beside it, so its lock check printed not applicable; `signoff lock` on the project passes. Later commits change documents and comments, and make the judge and whole-circuit benches print how many of their simulations stopped on a too small time step and ngspice's rusage, which moves no row's figure; on 9e7faae the judge bench ran at the eleven crossings and the whole circuit at tt, outside CI. They were tested by `make test`, `signoff lock` and `signoff validate`, not by a further CI run. Every analog bench of the core simulates the drawn core's extraction: Magic's netlist with every wiring capacitance, and the fingers of each transistor merged into one multi-finger device (`make extracted`). The test path, DAC string and logic cells around it are schematic, and the judge reference and comparator benches simulate the test path's blocks alone. The sequencer rows are from Icarus and from the routed netlist of the stock flow. The datasheet (doc/datasheet.rst) gives every figure at every corner from the same run.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ The figures are the worst over the four corners tt (1.2 V, 27 C), ss_cold (1.08 
 
 The judge, near-edge, enable-drop, leakage, settling, replica, string, model-gain, comparator and reference rows are the project's own, apart from the reference's start-up, settling and phase-margin rows, which the locked limits hold. The stretch rows are printed and gate nothing. The planted faults (a C1 load slip drawn and netlisted, seen both by the transistors' gain at the top and by the model's, swapped threshold pairs, an inverted upper decision and a word bit stuck at 1 in the sequencer) each fail their row. The core alone, in its own configuration (`signoff/core.toml`), passes DRC with no errors and LVS with a match, and its planted layout fault is caught by LVS. The drawn core is 428 by 428 um (183,349 um2).
 
-Outside CI, the judge bench (extracted core, schematic test path) ran at the eleven crossings of the ranges on 2aaef80, 24e282b and 3c73643, and under four fixed-seed mismatch samples at three of them on 5229c00 and 712693b (doc/crossings.rst, which names the commit of each): no wrong bit anywhere, worst edge 0.324 dB at fs, -40 C, 1.32 V, and at most 0.340 dB in any sample. At ss, -40 C, 1.08 V with bcs passives and at ff, 85 C, 1.32 V with wcs passives, where the judge of the second build sat 1.430 and 1.347 dB from an edge with up to 16 wrong bits in a sample, it now gives 0.216 and 0.111 dB with none. A 1 mV offset on one reference detector device moves the lower flip at tt by 0.009 dB (judge bench on 3c00283; 0.36 dB before the chop). The decision noise is an estimate from .noise on the schematic test path, 0.09 to 0.21 dB rms at the lower edge (benches/judge_noise.sp on 3c00283, datasheet). The judge's mismatch samples at ss_hot run outside CI for CPU time. These runs outside CI used the judge deck's earlier gear integration; at tt its flip estimates lay within 0.035 dB of a converged run, against 0.017 dB for the trapezoidal rule that the deck now runs (design failures, "Judge run past its time-out"), and they were not repeated.
+Outside CI, the judge bench (extracted core, schematic test path) ran at the eleven crossings of the ranges on 9e7faae, with its deck on the trapezoidal rule: no wrong bit, no run stopping on its time step, worst edge 0.348 dB at fs, -40 C, 1.32 V. Under four fixed-seed mismatch samples at three crossings it ran on 5229c00 and 712693b, under the deck's earlier gear integration, and gave no wrong bit and at most 0.340 dB (doc/crossings.rst, which names the commit of each). At ss, -40 C, 1.08 V with bcs passives and at ff, 85 C, 1.32 V with wcs passives, where the judge of the second build sat 1.430 and 1.347 dB from an edge with up to 16 wrong bits in a sample, it now gives 0.227 and 0.091 dB with none. A 1 mV offset on one reference detector device moves the lower flip at tt by 0.009 dB (judge bench on 3c00283; 0.36 dB before the chop). The decision noise is an estimate from .noise on the schematic test path, 0.09 to 0.21 dB rms at the lower edge (benches/judge_noise.sp on 3c00283, datasheet). The judge's mismatch samples at ss_hot run outside CI for CPU time. At tt the gear integration's flip estimates lay within 0.035 dB of a converged run, against 0.017 dB for the trapezoidal rule that the deck now runs (design failures, "Judge run past its time-out"); the mismatch samples at the crossings were not repeated with it.
 
 `signoff/pending` lists what is still open, and CI prints it: the companion range and the chain floorplan, which are planned and not built; the lowest step's input range at ss_cold; the string source at four crossings (worst -59.7 mV at sf, -40 C, 1.32 V); the decision noise against the plan's 0.1 dB rms budget; and CI's CPU time.
 
@@ -95,6 +95,8 @@ CI on 8 cores took 4517 s (75 minutes) of wall time and 444.9 CPU-minutes on a c
 | total | 444.9 |
 
 The same benches ran slower per run on this machine than in earlier runs: the benches that did not change since CI on 6f19ee9 took 1.15 to 1.19 times as long here (whole 172.7 against 145.0, law 17.8 against 15.5, enable_drop 14.9 against 12.6 CPU-minutes), CI on a clean clone of 817f815 took 277.0 CPU-minutes, and CI on ece03ae, before the judge reference and the chop, took 183.2. The judge's 170.5 against 170.7 on 6f19ee9 is therefore about a sixth less at like speed, from the trapezoidal rule that its deck now runs. Either way CI stays over 150 CPU-minutes.
+
+ngspice's rusage shows where the two largest benches' time goes (outside CI on 9e7faae, the judge at the eleven crossings and the whole circuit at tt, twelve runs at once on 8 cores; CI's logs now hold the same for every run). The judge's bits run takes 20,200 to 21,500 accepted time points, 6 to 10% of its points rejected and 3.5 to 3.7 Newton iterations a point, with 71 to 72% of its time in loading the devices. The whole-circuit run at tt takes 21,078 accepted points, 31% rejected and 5.4 iterations a point, with 82% in loading. That share of rejected points in the whole run is the next lead on CPU time; which node or edge causes it is not yet found.
 
 The judge reference's 72 HBTs and the chop's 16 swaps before each strobe lengthen every judge and whole-circuit run. Four tone phases in place of eight halved the judge's bits run (each phase and the one 180 degrees on gave the same flips within 0.03 dB). A smooth chop source saved 19% of the bits run's time points but moved a flip by 0.19 dB, and the KLU solver gave NaN in the HBTs, so both were dropped (doc/design_failures.rst). The judge deck's move from gear to the trapezoidal rule at the same reltol, closer to a converged run, stands. A shorter test step would shorten every judge and whole-circuit run together, but the specification fixes 4 us of reset and 16 us of acquisition before the lower strobe, and the upper strobe needs 16 us of its own after the threshold changes, so the 40 us step can lose under a tenth. What is left is the count of runs that the rows ask for, at 12 to 15 CPU-minutes each on this machine; CI's CPU time is listed in signoff/pending as ci_cpu_time with this run's figure.
 
