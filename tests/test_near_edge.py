@@ -278,6 +278,7 @@ def test_whole_deck_takes_the_near_edge_tones(tmp_path, monkeypatch):
 
     monkeypatch.setattr(near_edge, "run_deck", fake_run_deck)
     near_edge.whole_run(root, folder, [1e-3 * (k + 1) for k in range(8)])
+    assert near_edge.whole_time_step_stops(folder) == 0
     deck = seen["deck"]
     assert deck[0].startswith("Helvane near-edge")
     assert f".include {folder}/near_edge_tones.inc" in deck
@@ -315,15 +316,6 @@ def test_a_whole_run_that_stops_on_its_time_step_runs_once_more_relaxed(tmp_path
     assert near_edge.RELAXED_OPTIONS not in seen[0]
     assert seen[1][1] == near_edge.RELAXED_OPTIONS
     assert seen[1][:1] + seen[1][2:] == seen[0]
-
-
-def test_a_whole_run_that_goes_through_counts_no_stop(tmp_path, monkeypatch):
-    root, folder = make_root(tmp_path)
-    seen = []
-    monkeypatch.setattr(near_edge, "run_deck", stopping_run_deck(seen, 0))
-    near_edge.whole_run(root, folder, [1e-3] * 8)
-    assert len(seen) == 1
-    assert near_edge.whole_time_step_stops(folder) == 0
 
 
 def test_a_relaxed_whole_run_that_stops_fails(tmp_path, monkeypatch):
